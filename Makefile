@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff oneoff r6-source clean
+.PHONY: all test pytest signoff oneoff r6-source crossings mismatch clean
 
 # the driver at typical: function, DC transfer and step settling
 all:
@@ -31,6 +31,16 @@ oneoff: r6-source
 r6-source:
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --at rsrc=0.001
+
+# crossing corners outside the locked four, recorded in doc/corner_crossings.md
+CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_cold,ss_cold_rc_low,ss_hot_rc_low,ff_hot_low_rc_high
+crossings:
+	signoff sim benches/crossings.toml det func dc step wake startup dm_loop cm_loop --corner $(CROSSINGS) --samples 0
+
+# 200 fixed-seed mismatch samples, recorded in doc/mismatch.md
+mismatch:
+	signoff sim $(CONFIG) dc det --corner tt,ss_cold --samples 200
+	$(PYTHON) -m measure.spread build/signoff/kasadcdriver.sim.dc+det/spec/values.csv cm_error det_mismatch
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,5 @@
 * kasadcdriver cm_loop: common-mode loop gain from vocm, and the detector shelf in place
 
-.include ../cells/fda_core.spice
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 

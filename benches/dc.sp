@@ -1,6 +1,5 @@
 * kasadcdriver dc: DC transfer over +-1.0 V differential output
 
-.include ../cells/fda_core.spice
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 
@@ -26,8 +25,9 @@ cloadn outn 0 2p
 
 * The sweep runs past +-0.25 V so that a low-gain sample still reaches +-1.0 V at
 * the output; the measurement judges only the points within +-1.0 V.
-* Nearly every point falls back on gmin stepping, because of the common-mode loop's
-* high DC gain, so the sweep uses 10 mV steps to keep a run near 10 s.
+* Every point falls back on gmin stepping while the common-mode loop is closed through
+* the error amplifier's transistors, so the sweep uses 10 mV steps to keep a run near
+* 10 s, and the measurement refuses a sweep with a dropped point.
 .control
 dc vid -0.26 0.26 10m
 wrdata dc.txt v(inp)-v(inn) v(outp)-v(outn) (v(outp)+v(outn))/2

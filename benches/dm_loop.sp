@@ -1,6 +1,5 @@
 * kasadcdriver dm_loop: differential loop gain through Tian probes, common-mode loop closed
 
-.include ../cells/fda_core.spice
 .include fixture.spice
 
 * supplies and bias
@@ -52,6 +51,10 @@ if abs(out_cm - 0.9) < 0.1
   let loop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+
+  * loop gain at 1 kHz, the sweep's first point, where the loop corrects the output swing
+  let loop_1k_db = loop_db[0]
+  print loop_1k_db
 
   * Measure only a crossing that exists, because a failed meas is an error.
   let crossing_hz = 0

@@ -1,6 +1,5 @@
 * kasadcdriver func: power-down release, then a differential input staircase
 
-.include ../cells/fda_core.spice
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 

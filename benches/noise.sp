@@ -1,6 +1,5 @@
 * kasadcdriver noise: integrated differential output noise, 1 kHz to 1 MHz
 
-.include ../cells/fda_core.spice
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 

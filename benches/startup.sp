@@ -1,6 +1,5 @@
 * kasadcdriver startup: supply ramp from 0 V with pd low, then a clamp of both outputs to vss
 
-.include ../cells/fda_core.spice
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 

@@ -1,6 +1,5 @@
 * kasadcdriver step: 1 V differential output steps, 0 to +1, 0, -1 and 0 V
 
-.include ../cells/fda_core.spice
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 

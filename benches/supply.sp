@@ -1,6 +1,5 @@
 * kasadcdriver supply: current of the vdd source in power-down and after release
 
-.include ../cells/fda_core.spice
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 

@@ -1,6 +1,5 @@
 * kasadcdriver wake: power-down release with a 0.25 V differential DC input
 
-.include ../cells/fda_core.spice
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 
@@ -35,5 +34,15 @@ let vod = v(outp) - v(outn)
 let pd = v(pd)
 set numdgt=12
 wrdata wake.txt vod pd
+
+* Time the output common mode stays above 1.2 V after release: cmc is parked at vdd in
+* power-down and the error amplifier's tail slews the lag capacitor down from there.
+let vcm = (v(outp) + v(outn))/2
+let cm_high_us = 0
+if vecmax(vcm) > 1.2
+  meas tran cm_fall when vcm=1.2 fall=last
+  let cm_high_us = (cm_fall - 1.001e-6)*1e6
+end
+print cm_high_us
 .endc
 .end

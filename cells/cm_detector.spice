@@ -16,6 +16,4 @@ XR2C r2b out vss sky130_fd_pr__res_high_po_0p35 l=150
 XC1 out inp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XC2 out inn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
-* wire load estimates
-Cw_out out vss 20f
 .ends cm_detector

@@ -20,15 +20,16 @@ XRM2B rn1 sm2 vss sky130_fd_pr__res_high_po_1p41 l=42.3
 
 * lag network
 * Above its zero the amplifier's gain flattens to gm Rlag, so cmc adds no second integrator.
-* 20 kOhm, two units, and 4.7 pF: zero near 1.7 MHz, well under the common-mode crossover
+* 20 kOhm, two units, and 4.7 pF: zero near 1.7 MHz, well under the common-mode crossover.
+* The capacitor is four 24 um squares in parallel: Magic's generator draws at most 30 um a side.
 XRLAG1 out lag1 vss sky130_fd_pr__res_high_po_1p41 l=42.3
 XRLAG2 lag1 lag vss sky130_fd_pr__res_high_po_1p41 l=42.3
-XCLAG vdd lag sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+XCLAG1 vdd lag sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCLAG2 vdd lag sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCLAG3 vdd lag sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCLAG4 vdd lag sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * power-down
 XMPU out pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimates
-Cw_out out vss 10f
-Cw_dm dm vss 5f
 .ends cm_erramp

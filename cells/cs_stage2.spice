@@ -24,8 +24,4 @@ XMPD2 o1n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * local pull-up holds the large load gates at vdd
 XMPU vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimates
-Cw_aop aop vss 20f
-Cw_aon aon vss 20f
-Cw_vbp vbp vss 10f
 .ends cs_stage2

@@ -21,7 +21,4 @@ XRFN2 fn1 fn2 vss sky130_fd_pr__res_high_po_1p41 l=42.3
 XRFN3 fn2 fn3 vss sky130_fd_pr__res_high_po_1p41 l=42.3
 XRFN4 fn3 sn vss sky130_fd_pr__res_high_po_1p41 l=42.3
 
-* wire load estimates
-Cw_sp sp vss 20f
-Cw_sn sn vss 20f
 .ends fb_network

@@ -41,11 +41,4 @@ XMS2 nn vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=2 ad=4.09 as=4.09 pd=28.78 
 * Pulling the tail low drains the fold nodes through the pair, so no node floats. pdb is not used here.
 XMPD tail pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimates
-Cw_fp fp vss 15f
-Cw_fn fn vss 15f
-Cw_o1p o1p vss 10f
-Cw_o1n o1n vss 10f
-Cw_tail tail vss 10f
-Cw_cmc cmc vss 5f
 .ends fc_stage1

@@ -15,6 +15,9 @@ def figures(vid, vod, vcm):
     Returns an empty list where the sweep stops short of 1.0 V at either end, so the rows fail.
     """
     vid, vod, vcm = (np.asarray(vector, float) for vector in (vid, vod, vcm))
+    steps = np.diff(vid)
+    if steps.size == 0 or steps.min() <= 0 or steps.max() > 1.01 * steps.min():
+        raise MeasureError("the sweep is not evenly stepped, so a point was dropped or repeated")
     if vod.min() > -FULL_SCALE or vod.max() < FULL_SCALE:
         return []
     inside = np.abs(vod) <= FULL_SCALE

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure.common import MeasureError
 from measure.linearity import figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,3 +94,9 @@ def test_cli_fails_on_missing_columns(tmp_path):
     np.savetxt(tmp_path / "dc.txt", np.column_stack([VID, VID, VID, 4 * VID]))
     done = run_cli(tmp_path)
     assert done.returncode != 0
+
+
+def test_a_dropped_point_fails():
+    kept = np.arange(VID.size) != 100
+    with pytest.raises(MeasureError, match="evenly stepped"):
+        figures(VID[kept], 4 * VID[kept], np.full(kept.sum(), 0.9))

@@ -1,5 +1,7 @@
 * kasadcdriver one-off: output common-mode shift for 1 uA forced into o1p and o1n
 
+* leaves of the core, wired below
+.include ../../cells/fda_core.spice
 .include ../fixture.spice
 
 * supplies and bias

@@ -1,6 +1,5 @@
 * kasadcdriver one-off: both outputs started at 0 V with bias and supply up
 
-.include ../../cells/fda_core.spice
 .include ../../cells/kasadcdriver.spice
 .include ../fixture.spice
 
