@@ -5,13 +5,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff oneoff r6-source crossings mismatch clean
+.PHONY: all gds test pytest signoff oneoff r6-source crossings mismatch clean
 
 # the driver at typical: function, DC transfer and step settling
 all:
 	signoff sim $(CONFIG) func dc step --corner tt --samples 0
 
-test: pytest signoff
+# The script runs in an empty folder: Magic reads a stale .mag in place of drawing it.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+gds:
+	rm -rf build/gds
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fda_core.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s build/gds/fda_core.gds || { tail -20 build/gds/magic.log; exit 1; }
+
+test: pytest gds signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
