@@ -2,6 +2,9 @@
 
 .include fixture.spice
 
+* The core's own configuration lists fda_core alone and takes the bias block from here.
+.include ../cells/bias_pd.spice
+
 * supplies and bias
 vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
