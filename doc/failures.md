@@ -37,3 +37,11 @@ reached the output. The controlled share's degeneration went from 10 kOhm to 5 k
 mirror's from 40 kOhm to 20 kOhm, which frees about 0.1 V for cmc. Rlag went from 30 kOhm to
 20 kOhm to keep the common-mode crossover near the differential one. The worst sample now
 reads 7.8 mV (CI run of 8b5e042).
+
+## DC sweep short of the full swing in mismatch samples
+
+The first mismatch record (`make mismatch`, 200 samples at tt and ss_cold, cells of c89af57)
+lost 5 of 400 `dc` runs. Those samples carried 30 to 40 mV of differential output offset, so
+one end of the +-0.26 V sweep stopped between 0.997 V and 1.000 V and the measurement
+rightly refused to give a figure. The sweep now runs to +-0.28 V, which leaves about 80 mV of
+room at each end.
