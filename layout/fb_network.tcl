@@ -83,8 +83,8 @@ proc draw_fb_network {} {
     pin sp metal2 [expr {$width - 1.2}] [expr {$y(4) - 0.6}] $width [expr {$y(4) + 0.6}]
     pin sn metal2 [expr {$width - 1.2}] [expr {$y(7) - 0.6}] $width [expr {$y(7) + 0.6}]
 
-    # Outputs: outn down to the bottom edge, outp up to the top edge on metal3
-    # because it crosses the sp and sn stubs.
+    # Both outputs leave the bottom edge, outn on metal2 and outp beside it on
+    # metal3, so that neither runs past the summing nodes.
     set out_track 56.7
     fb_network_stub $east $out_track $y(1)
     rect metal2 56.2 0 57.2 $y(1)
@@ -92,7 +92,7 @@ proc draw_fb_network {} {
 
     rect metal1 $east [expr {$y(2) - 0.25}] $out_track [expr {$y(2) + 0.25}]
     via metal1 metal3 $out_track $y(2)
-    rect metal3 56.2 [expr {$y(2) - 0.3}] 57.2 $height
-    via metal2 metal3 $out_track [expr {$height - 0.5}]
-    pin outp metal2 56.2 [expr {$height - 1.0}] 57.2 $height
+    rect metal3 [expr {$out_track - 0.35}] [expr {$y(2) - 0.35}] $width [expr {$y(2) + 0.35}]
+    rect metal3 57.45 0 $width [expr {$y(2) + 0.35}]
+    pin outp metal3 57.45 0 $width 1.0
 }
