@@ -1,9 +1,964 @@
-# fda_core: drawn amplifier core, written to fda_core.gds in the current folder
-set here [file dirname [info script]]
-foreach part {common_draft fb_network fc_stage1 cs_stage2 cm_detector cm_erramp top_draft} {
-    source [file join $here $part.tcl]
+# fda_core: drawn amplifier core, written as fda_core.gds into the current folder
+
+# drawing helpers
+
+proc um {value} {
+    return [format %.3fum $value]
 }
 
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# A generated device, centred on (x, y). Each generator draws its device
+# centred on the origin of its own cell, so centring the bounding box does it.
+proc device {name generator x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    set bounds [box values]
+    set cx [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
+    set cy [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
+    set scale [cif scale out]
+    move [um [expr {$x - $cx * $scale}]] [um [expr {$y - $cy * $scale}]]
+    select clear
+}
+
+# via stack: cut size and the metal pad around it, per cut layer
+array set cut_above {li viali metal1 via1 metal2 via2 metal3 via3 metal4 via4}
+array set layer_above {li metal1 metal1 metal2 metal2 metal3 metal3 metal4 metal4 metal5}
+array set cut_half {viali 0.1 via1 0.15 via2 0.16 via3 0.2 via4 0.6}
+array set pad_half {viali 0.2 via1 0.25 via2 0.3 via3 0.35 via4 0.8}
+
+# A via stack from layer "from" up to layer "to", centred on (x, y).
+proc via {from to x y} {
+    global cut_above layer_above cut_half pad_half
+    set layer $from
+    while {$layer ne $to} {
+        set next $layer_above($layer)
+        set cut $cut_above($layer)
+        set p $pad_half($cut)
+        set c $cut_half($cut)
+        rect $layer [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+        rect $next [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+        rect $cut [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+        set layer $next
+    }
+}
+
+# A port label on a drawn shape of the current cell.
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# fb_network: Rin and Rf units in one common-centroid array
+
+# Place a generated strip array turned to run along x, lower-left of its
+# bounding box at (x, y).
+proc fb_network_array {name x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name {*}$args
+    select cell $name
+    clockwise 90
+    set bounds [box values]
+    set scale [cif scale out]
+    move [um [expr {$x - [lindex $bounds 0] * $scale}]] [um [expr {$y - [lindex $bounds 1] * $scale}]]
+    select clear
+}
+
+# A metal1 stub along y = row, from x1 to a via1 at x2.
+proc fb_network_stub {x1 x2 y} {
+    rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.25}] [expr {max($x1, $x2)}] [expr {$y + 0.25}]
+    via metal1 metal2 $x2 $y
+}
+
+proc draw_fb_network {} {
+    set width 58.25
+    set height 25.6
+    set left 3.3
+    set bottom 0.735
+    set length 48.12
+    set right [expr {$left + $length}]
+    set pitch 1.89
+    for {set row 0} {$row < 12} {incr row} {
+        set y($row) [expr {$bottom + 1.535 + $row * $pitch}]
+    }
+
+    # Array, bottom to top: D Rfp Rfn Rfp Rfn Rinp Rinn Rfp Rfn Rfp Rfn D
+    fb_network_array units $left $bottom w 1.41 l 42.3 nx 12 guard 1
+
+    # Contact centres on the two ends
+    set west [expr {$left + 1.9}]
+    set east [expr {$right - 1.9}]
+
+    # Dummies shorted to the guard ring, so LVS drops them
+    foreach row {0 11} {
+        rect li [expr {$left + 0.18}] [expr {$y($row) - 0.5}] [expr {$left + 1.0}] [expr {$y($row) + 0.5}]
+        rect li [expr {$right - 1.0}] [expr {$y($row) - 0.5}] [expr {$right - 0.18}] [expr {$y($row) + 0.5}]
+    }
+
+    # Guard ring to the vss rail
+    pin vss metal1 0 0 $width 2.0
+    for {set x [expr {$left + 1.0}]} {$x < $right - 0.9} {set x [expr {$x + 2.0}]} {
+        via li metal1 $x [expr {$bottom + 0.265}]
+    }
+
+    # West columns: fp1, fp3 on one track and fn1, fn3 on the other
+    set track_p 1.8
+    set track_n 2.6
+    foreach {track first second} [list $track_p 1 3 $track_p 7 9 $track_n 2 4 $track_n 8 10] {
+        fb_network_stub $west $track $y($first)
+        fb_network_stub $west $track $y($second)
+        rect metal2 [expr {$track - 0.25}] $y($first) [expr {$track + 0.25}] $y($second)
+    }
+
+    # Inputs
+    fb_network_stub $west 0.6 $y(5)
+    fb_network_stub $west 0.6 $y(6)
+    pin inp metal2 0 [expr {$y(5) - 0.6}] 1.2 [expr {$y(5) + 0.6}]
+    pin inn metal2 0 [expr {$y(6) - 0.6}] 1.2 [expr {$y(6) + 0.6}]
+
+    # East columns: fp2, fn2, sp, sn
+    set columns [list 52.2 {3 7} 53.0 {4 8} 53.8 {5 9} 54.6 {6 10}]
+    foreach {track rows} $columns {
+        foreach row $rows {
+            fb_network_stub $east $track $y($row)
+        }
+    }
+    rect metal2 51.95 $y(3) 52.45 $y(7)
+    rect metal2 52.75 $y(4) 53.25 $y(8)
+    rect metal2 53.55 [expr {$y(4) - 0.25}] 54.05 $y(9)
+    rect metal2 54.35 $y(6) 54.85 $y(10)
+
+    # Summing nodes out on the east edge, sp level with row 4 and sn with row 7
+    rect metal2 53.8 [expr {$y(4) - 0.25}] [expr {$width - 1.2}] [expr {$y(4) + 0.25}]
+    rect metal2 54.6 [expr {$y(7) - 0.25}] [expr {$width - 1.2}] [expr {$y(7) + 0.25}]
+    pin sp metal2 [expr {$width - 1.2}] [expr {$y(4) - 0.6}] $width [expr {$y(4) + 0.6}]
+    pin sn metal2 [expr {$width - 1.2}] [expr {$y(7) - 0.6}] $width [expr {$y(7) + 0.6}]
+
+    # Both outputs leave the bottom edge, outn on metal2 and outp beside it on
+    # metal3, so that neither runs past the summing nodes.
+    set out_track 56.7
+    fb_network_stub $east $out_track $y(1)
+    rect metal2 56.2 0 57.2 $y(1)
+    pin outn metal2 56.2 0 57.2 1.0
+
+    rect metal1 $east [expr {$y(2) - 0.25}] $out_track [expr {$y(2) + 0.25}]
+    via metal1 metal3 $out_track $y(2)
+    rect metal3 [expr {$out_track - 0.35}] [expr {$y(2) - 0.35}] $width [expr {$y(2) + 0.35}]
+    rect metal3 57.45 0 $width [expr {$y(2) + 0.35}]
+    pin outp metal3 57.45 0 $width 1.0
+}
+
+# fc_stage1: folded cascode first stage
+
+# Heights are given as d, the distance from the centre line y = 26. The p half
+# (fp, o1p) is drawn above it, and the n half is its reflection.
+set stage1_centre 26.0
+set stage1_side 1
+
+proc stage1_y {d} {
+    global stage1_centre stage1_side
+    return [expr {$stage1_centre + $stage1_side * $d}]
+}
+
+proc stage1_rect {layer x1 d1 x2 d2} {
+    set ya [stage1_y $d1]
+    set yb [stage1_y $d2]
+    rect $layer $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
+}
+
+proc stage1_via {from to x d} {
+    via $from $to $x [stage1_y $d]
+}
+
+# via1 on a 0.23 um source/drain stripe
+proc stage1_cut {x d} {
+    set y [stage1_y $d]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# A generated device with its lower-left corner at (x, d), turned a quarter
+# if asked. In the n half it is flipped, so its far edge lands at -d.
+proc stage1_device {name generator x d turn args} {
+    global stage1_centre stage1_side
+    box [um $x] [um 0] [um $x] [um 0]
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    if {$turn} {
+        rotate 90
+    }
+    set bounds [box values]
+    set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * [cif scale out]}]
+    if {$stage1_side < 0} {
+        upsidedown
+        set y [expr {$stage1_centre - $d - $height}]
+    } else {
+        set y [expr {$stage1_centre + $d}]
+    }
+    move to [um $x] [um $y]
+    select clear
+}
+
+proc stage1_tap {type x1 y1 x2 y2} {
+    rect ${type}diff $x1 $y1 $x2 $y2
+    rect ${type}diffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect locali $x1 $y1 $x2 $y2
+    rect viali [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+proc stage1_half {side} {
+    global stage1_side
+    set stage1_side $side
+    set index [expr {$side > 0 ? 1 : 2}]
+
+    # top sources, controlled share and cascode
+    stage1_device XMF$index sky130_fd_pr__pfet_01v8 17.0 1.5 0 w 5 l 0.5 nf 6 guard 0
+    stage1_device XMC$index sky130_fd_pr__pfet_01v8 23.5 1.5 0 w 5 l 0.2 nf 4 guard 0
+    stage1_device XMP$index sky130_fd_pr__pfet_01v8 27.2 1.5 0 w 5 l 0.2 nf 4 guard 0
+
+    # gate bars, joined round the outside where contacts alternate
+    stage1_rect metal1 16.25 1.565 21.9 1.795
+    stage1_via metal1 metal3 16.5 1.68
+    foreach {link right} {22.7 25.69 26.4 29.39} {
+        stage1_rect metal1 $link 1.565 $right 1.795
+        stage1_rect metal1 $link 7.205 $right 7.435
+        stage1_rect metal1 $link 1.565 [expr {$link + 0.5}] 7.435
+        stage1_via metal1 metal3 [expr {$link + 0.25}] 1.68
+    }
+
+    # vdd on the top sources
+    for {set k 0} {$k <= 6} {incr k} {
+        set x [expr {17.325 + 0.79 * $k}]
+        stage1_cut $x [expr {$k % 2 ? 3.5 : 2.5}]
+    }
+    stage1_rect metal2 17.195 0 22.195 2.66
+
+    # fold node, from the pair drains to the cascode source
+    set drains [expr {$side > 0 ? {9.525 14.265} : {11.105 12.685}}]
+    foreach x [concat $drains 24.315 25.295 27.525 28.505 29.485] {
+        stage1_cut $x [expr {$x < 16 ? 1.5 : 3.5}]
+    }
+    stage1_rect metal2 [expr {[lindex $drains 0] - 0.13}] 1.3 15.6 1.7
+    stage1_rect metal2 15.2 1.3 15.6 3.7
+    stage1_rect metal2 15.2 3.3 29.615 3.7
+
+    # degeneration node up to the resistors
+    foreach x {23.825 24.805 25.785} {
+        stage1_cut $x 6.7
+    }
+    stage1_rect metal2 23.695 6.54 25.915 7.8
+    stage1_rect metal2 2.3 7.4 25.915 7.8
+    stage1_rect metal2 2.3 7.4 2.9 9.06
+    stage1_cut 2.6 8.9
+
+    # degeneration resistors, two in parallel
+    stage1_device XRS$index sky130_fd_pr__res_high_po_1p41 1.5 8.4 1 l 42.3 nx 2 guard 0
+    stage1_rect metal1 1.53 8.45 3.635 11.65
+    stage1_rect metal1 45.825 8.45 47.93 11.65
+    stage1_cut 46.9 8.9
+    stage1_rect metal2 46.5 0 47.3 9.06
+
+    # output, cascode drain to sink drain
+    foreach x {28.015 28.995} {
+        stage1_cut $x 5.5
+    }
+    stage1_rect metal2 27.885 5.34 29.125 5.66
+    stage1_rect metal2 28.305 5.34 28.565 16.66
+    stage1_cut 28.435 16.5
+    stage1_rect metal2 28.305 12.8 49.5 13.2
+    set output [expr {$side > 0 ? "o1p" : "o1n"}]
+    set ya [stage1_y 12.5]
+    set yb [stage1_y 13.5]
+    pin $output metal2 48.5 [expr {min($ya, $yb)}] 49.5 [expr {max($ya, $yb)}]
+
+    # cascoded sink
+    stage1_device XMS$index sky130_fd_pr__nfet_01v8 21.9 15.5 0 w 7.05 l 2 nf 2 guard 0
+    stage1_device XMN$index sky130_fd_pr__nfet_01v8 27.5 15.5 0 w 5 l 0.5 nf 2 guard 0
+    foreach x {24.335 27.645 29.225} {
+        stage1_cut $x 18.5
+    }
+    stage1_rect metal2 24.205 18.3 29.355 18.7
+    foreach x {22.045 26.625} {
+        stage1_cut $x 21.5
+    }
+    stage1_rect metal2 21.915 21.34 26.755 26.0
+
+    # sink gates: vbn runs left to the tail's line, vcn up its own
+    stage1_rect metal1 20.95 15.55 26.46 15.78
+    stage1_via metal1 metal2 21.2 15.665
+    stage1_rect metal2 4.09 15.465 21.45 15.865
+    stage1_via metal2 metal3 4.34 15.665
+    stage1_rect metal1 27.81 15.55 30.55 15.78
+    stage1_via metal1 metal3 30.3 15.665
+
+    # vss rail
+    stage1_rect metal1 0 24.0 49.5 26.0
+    stage1_rect metal2 0 24.0 49.5 26.0
+    stage1_rect via1 0.2 24.2 49.3 25.8
+    set ya [stage1_y 24.6]
+    set yb [stage1_y 25.4]
+    stage1_tap psub 0.3 [expr {min($ya, $yb)}] 49.2 [expr {max($ya, $yb)}]
+}
+
+proc draw_fc_stage1 {} {
+    global stage1_side
+    stage1_half 1
+    stage1_half -1
+    set stage1_side 1
+
+    # vdd rail over the n-tap, one well for both halves
+    rect nwell 16.8 18.5 30.0 33.5
+    stage1_tap nsub 17.0 25.6 29.8 26.4
+    rect metal1 16.3 25.0 49.5 27.0
+    rect metal2 16.3 25.0 49.5 27.0
+    rect via1 16.5 25.2 49.3 26.8
+
+    # substrate tap down the left edge
+    stage1_tap psub 0.35 0.6 0.95 51.4
+    rect metal1 0.2 0 1.1 52.0
+
+    # power-down pull on the tail
+    stage1_device XMPD sky130_fd_pr__nfet_01v8 1.25 -0.63 0 w 1 l 0.15 nf 1 guard 0 botc 0
+    stage1_rect metal1 1.1 -0.3 1.35 0.3
+    stage1_rect metal1 1.9 -0.3 2.35 0.3
+    stage1_rect metal1 1.47 0.66 1.76 1.6
+    stage1_via metal1 metal3 1.615 1.5
+
+    # tail source, with a substrate tap between it and the pair
+    stage1_device XMT sky130_fd_pr__nfet_01v8 2.26 -5.44 0 w 10 l 1 nf 3 guard 0
+    stage1_rect metal1 2.57 5.16 6.11 5.39
+    stage1_rect metal1 4.09 5.16 4.59 6.0
+    stage1_via metal1 metal3 4.34 5.75
+    stage1_tap psub 6.76 23.2 7.36 28.8
+    rect metal1 6.76 23.2 7.36 28.8
+    foreach d {2.5 -2.5} {
+        foreach x {0.65 3.695 6.275 7.06} {
+            stage1_cut $x $d
+        }
+        stage1_rect metal2 0.4 [expr {$d - 0.2}] 7.19 [expr {$d + 0.2}]
+    }
+
+    # Input pair, D AA BBBB AA D, every end diffusion on the tail. The dummies'
+    # gates go to the tail too, so LVS drops them as shorted.
+    stage1_device XM12 sky130_fd_pr__nfet_01v8_lvt 7.8 -2.94 0 w 5 l 0.5 nf 10 guard 0
+    foreach x {2.405 4.985 7.945 8.735 10.315 11.895 13.475 15.055 15.845} {
+        stage1_cut $x 0
+    }
+    stage1_rect metal2 2.275 -0.2 15.975 0.2
+    stage1_rect metal1 7.83 -2.89 8.57 -2.66
+    stage1_rect metal1 7.83 -2.89 8.06 -2.5
+    stage1_rect metal1 15.22 -2.89 15.96 -2.66
+    stage1_rect metal1 15.73 -2.89 15.96 -2.5
+
+    # pair gates: vip from the top, vin from the bottom
+    foreach x {8.9 13.64} {
+        stage1_rect metal1 $x 2.66 [expr {$x + 1.25}] 4.75
+        stage1_cut [expr {$x + 0.625}] 4.5
+    }
+    stage1_rect metal2 0 4.3 14.395 4.7
+    pin vip metal2 0 30.0 1.0 31.0
+    stage1_rect metal1 10.48 -4.75 13.31 -2.66
+    stage1_cut 11.895 -4.5
+    stage1_rect metal2 0 -4.7 12.025 -4.3
+    pin vin metal2 0 21.0 1.0 22.0
+
+    # bias lines to the edge pads
+    rect metal3 1.415 27.5 1.815 52.0
+    rect metal3 4.14 10.035 4.54 52.0
+    rect metal3 16.3 24.02 16.7 52.0
+    rect metal3 22.75 0 23.15 27.98
+    rect metal3 26.45 24.02 26.85 52.0
+    rect metal3 30.1 10.035 30.5 52.0
+    pin pd metal3 1.115 51.0 2.115 52.0
+    pin vbn metal3 3.84 51.0 4.84 52.0
+    pin pdb metal3 8.5 51.0 9.5 52.0
+    pin vbp metal3 16.0 51.0 17.0 52.0
+    pin vcp metal3 26.15 51.0 27.15 52.0
+    pin vcn metal3 29.8 51.0 30.8 52.0
+    pin cmc metal3 22.45 0 23.45 1.0
+
+    # supply pins
+    pin vdd metal2 47.5 25.0 49.5 27.0
+    pin vss metal2 0 50.0 2.0 52.0
+    pin vss metal2 0 0 2.0 2.0
+}
+
+# cs_stage2: output stage with Miller capacitors and power-down switches
+
+# The two halves are mirror images about y = 30.5, so each half is drawn once
+# in top-half coordinates and the bottom half is reflected.
+set stage2_flip 0
+
+proc stage2_y {y} {
+    global stage2_flip
+    if {$stage2_flip} {
+        return [expr {61.0 - $y}]
+    }
+    return $y
+}
+
+proc stage2_rect {layer x1 y1 x2 y2} {
+    set ya [stage2_y $y1]
+    set yb [stage2_y $y2]
+    rect $layer $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
+}
+
+proc stage2_via {from to x y} {
+    via $from $to $x [stage2_y $y]
+}
+
+proc stage2_pin {name layer x1 y1 x2 y2} {
+    set ya [stage2_y $y1]
+    set yb [stage2_y $y2]
+    pin $name $layer $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
+}
+
+proc stage2_device {name generator x y args} {
+    global stage2_flip
+    device $name $generator $x [stage2_y $y] {*}$args
+    if {$stage2_flip} {
+        select cell $name
+        upsidedown
+        select clear
+    }
+}
+
+proc stage2_half {side input output} {
+    global stage2_flip
+    set stage2_flip [expr {$side eq "n"}]
+    set index [expr {$side eq "p" ? 1 : 2}]
+
+    # driver
+    stage2_device MD$index sky130_fd_pr__nfet_01v8 4.4 37.6 \
+        w 10 l 0.3 nf 2 guard 1 topc 1 botc 0 viagb 100
+    foreach x {3.695 4.875} {
+        stage2_rect metal1 $x 32.0 [expr {$x + 0.23}] 32.5
+    }
+    stage2_rect metal1 3.96 42.605 4.84 45.2
+    foreach y {35.1 37.6 40.1} {
+        stage2_via metal1 metal2 4.4 $y
+    }
+    stage2_rect metal2 4.15 34.85 4.65 40.35
+    stage2_rect metal2 4.15 37.1 7.5 38.1
+    stage2_via metal2 metal3 7.2 37.6
+    stage2_rect metal3 6.9 37.1 7.6 38.1
+
+    # nulling resistor, ring tied down to the vss rail
+    stage2_device RZ$index sky130_fd_pr__res_high_po_1p41 4.4 48.4 l 3 viagr 100
+    stage2_rect metal1 5.45 32.0 5.785 44.5
+
+    # power-down switch
+    stage2_device MPD$index sky130_fd_pr__nfet_01v8 1.6 33.7 \
+        w 1 l 0.15 nf 1 guard 1 topc 0 botc 1 viagr 100
+    stage2_rect metal1 1.705 33.8 2.505 34.1
+    stage2_rect metal1 2.275 32.0 2.505 33.0
+    stage2_rect metal1 1.455 32.6 1.745 33.195
+    stage2_via metal1 metal2 1.6 32.6
+    stage2_rect metal2 1.35 30.5 1.85 32.85
+    stage2_rect metal1 1.265 34.3 1.495 43.93
+
+    # input node
+    stage2_via metal1 metal2 1.38 43.68
+    stage2_via metal1 metal2 4.4 43.68
+    stage2_rect metal2 0 43.08 4.65 44.28
+    stage2_pin $input metal2 0 43.08 1.2 44.28
+
+    # Miller capacitor, top plate on the resistor
+    stage2_device CC$index sky130_fd_pr__cap_mim_m3_1 20.93 45.8 w 25 l 25
+    stage2_via metal1 metal4 4.4 50.9
+    stage2_rect metal4 4.05 50.2 8.6 51.6
+
+    # load
+    stage2_device ML$index sky130_fd_pr__pfet_01v8 47.5 52.2 \
+        w 10 l 0.5 nf 15 guard 1 topc 0 botc 1 viagt 100
+    stage2_rect metal1 41.03 57.67 53.97 58.0
+    for {set k 0} {$k < 16} {incr k} {
+        set x [expr {41.575 + 0.79 * $k}]
+        if {$k % 2 == 0} {
+            stage2_rect metal1 [expr {$x - 0.115}] 57.3 [expr {$x + 0.115}] 57.7
+        } else {
+            foreach y {49.645 52.645 55.645} {
+                stage2_via metal1 metal2 $x $y
+            }
+        }
+    }
+    stage2_rect metal1 41.74 46.945 56.85 47.175
+    stage2_rect metal1 53.8 46.81 56.85 47.31
+    stage2_via metal1 metal3 56.6 47.06
+
+    # output straps to the bottom plate
+    stage2_rect metal2 35.0 49.045 36.0 56.245
+    foreach y {49.645 52.645 55.645} {
+        stage2_rect metal2 35.0 [expr {$y - 0.6}] 54.0 [expr {$y + 0.6}]
+        stage2_rect metal3 34.3 [expr {$y - 0.6}] 36.0 [expr {$y + 0.6}]
+        stage2_via metal2 metal3 35.5 $y
+    }
+    stage2_rect metal2 54.0 52.045 60.0 53.245
+    stage2_pin $output metal2 58.8 52.045 60.0 53.245
+
+    # bias column
+    stage2_rect metal3 56.2 30.5 57.0 47.36
+    set stage2_flip 0
+}
+
+proc draw_cs_stage2 {} {
+    stage2_half p o1p aop
+    stage2_half n o1n aon
+
+    # rails and the vdd column
+    pin vss metal1 0 29.0 60.0 32.0
+    pin vdd metal1 0 58.0 60.0 61.0
+    pin vdd metal1 0 0 60.0 3.0
+    rect metal3 41.5 1.0 42.7 60.0
+    via metal1 metal3 42.1 59.5
+    via metal1 metal3 42.1 1.5
+
+    # power-down gate line
+    rect metal2 1.35 30.0 60.0 31.0
+    pin pd metal2 58.8 30.0 60.0 31.0
+
+    # pull-up on the load gates
+    device MPU sky130_fd_pr__pfet_01v8 50.0 36.0 \
+        w 2 l 0.15 nf 1 guard 1 topc 1 botc 0 viagl 100
+    rect metal1 41.85 35.6 49.325 36.1
+    rect metal1 49.095 35.7 49.895 36.0
+    via metal1 metal3 42.1 35.85
+    rect metal1 50.105 35.2 56.85 35.5
+    rect metal1 56.35 32.75 56.85 35.5
+    via metal1 metal3 56.6 33.0
+    rect metal3 56.2 32.3 60.0 33.5
+    pin vbp metal3 58.8 32.3 60.0 33.5
+    rect metal1 49.855 37.1 50.145 37.8
+    via metal1 metal2 50.0 37.8
+    rect metal2 49.75 34.3 50.25 38.05
+    rect metal2 49.75 34.3 60.0 35.5
+    pin pdb metal2 58.8 34.3 60.0 35.5
+}
+
+# cm_detector: R1/R2 strip array and the two MIMs
+
+# Place a generated device with the lower-left of its bounding box at
+# (x, y), after the given turns (clockwise 90, sideways).
+proc detector_place {name generator x y turns args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    foreach turn $turns {
+        eval $turn
+    }
+    set bounds [box values]
+    set scale [cif scale out]
+    move [um [expr {$x - [lindex $bounds 0] * $scale}]] [um [expr {$y - [lindex $bounds 1] * $scale}]]
+    select clear
+}
+
+# A horizontal metal1 stub at height y
+proc detector_stub {x1 x2 y} {
+    rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.25}] [expr {max($x1, $x2)}] [expr {$y + 0.25}]
+}
+
+proc draw_cm_detector {} {
+    set width 164.33
+    set height 41.2
+    set left 3.3
+    set bottom 0.735
+    set right [expr {$left + 155.82}]
+    for {set row 0} {$row < 8} {incr row} {
+        set y($row) [expr {$bottom + 1.005 + $row * 0.83}]
+    }
+    set west [expr {$left + 1.9}]
+    set east [expr {$right - 1.9}]
+
+    # Strips, bottom to top: D R1a R2a R2b R1b R1c R2c D
+    detector_place strips sky130_fd_pr__res_high_po_0p35 $left $bottom {{clockwise 90}} \
+        w 0.35 l 150 nx 8 guard 1
+
+    # Dummies shorted to the guard ring, so LVS drops them
+    foreach row {0 7} {
+        rect li [expr {$left + 0.18}] [expr {$y($row) - 0.15}] [expr {$left + 1.0}] [expr {$y($row) + 0.15}]
+        rect li [expr {$right - 1.0}] [expr {$y($row) - 0.15}] [expr {$right - 0.18}] [expr {$y($row) + 0.15}]
+    }
+
+    # Guard ring to the vss rail
+    pin vss metal1 0 0 $width 2.0
+    for {set x [expr {$left + 1.0}]} {$x < $right - 0.9} {set x [expr {$x + 4.0}]} {
+        via li metal1 $x [expr {$bottom + 0.265}]
+    }
+
+    # Neighbouring ends joined at the contacts: r1b west, r2a east
+    foreach {x low high} [list $west 4 5 $east 2 3] {
+        rect metal1 [expr {$x - 0.3}] [expr {$y($low) - 0.125}] [expr {$x + 0.3}] [expr {$y($high) + 0.125}]
+    }
+
+    # r2b west and r1a east, outside the guard ring
+    foreach {x1 x2 low high} [list $west 2.4 3 6 $east 160.0 1 4] {
+        detector_stub $x1 $x2 $y($low)
+        detector_stub $x1 $x2 $y($high)
+        rect metal1 [expr {$x2 - 0.25}] $y($low) [expr {$x2 + 0.25}] $y($high)
+    }
+
+    # MIMs, top plates facing each other. C1 is mirrored so that its
+    # bottom-plate via strip goes to the far side.
+    set mim_bottom 11.3
+    set c1_left 104.11
+    set c2_left 134.97
+    detector_place c1 sky130_fd_pr__cap_mim_m3_1 $c1_left $mim_bottom sideways w 27 l 27
+    detector_place c2 sky130_fd_pr__cap_mim_m3_1 $c2_left $mim_bottom {} w 27 l 27
+    set mim_top [expr {$mim_bottom + 27.4}]
+
+    # out, from the R1c and R2c ends up to the top plates. The metal3 pin
+    # stays 1.2 um below the bottom plates (capm.2b_a, capm.11).
+    set out_x 161.0
+    set out_y 9.5
+    rect metal1 $east [expr {$y(5) - 0.125}] [expr {$out_x + 0.25}] [expr {$y(6) + 0.125}]
+    rect metal1 [expr {$out_x - 0.25}] $y(6) [expr {$out_x + 0.25}] $out_y
+    via metal1 metal4 $out_x $out_y
+    rect metal3 $out_x 9.25 [expr {$width - 1.2}] 9.75
+    pin out metal3 [expr {$width - 1.2}] 9.0 $width 10.0
+    rect metal4 [expr {$out_x - 0.35}] $out_y [expr {$out_x + 0.35}] [expr {$mim_bottom + 1.0}]
+
+    # top plates joined across the gap
+    rect metal4 [expr {$c2_left - 3.0}] 24.0 [expr {$c2_left + 1.0}] 26.0
+
+    # inp: west end of R1a to its pin and along the top of the strips to the C1 bottom plate
+    set inp_y 9.5
+    detector_stub $west 0.6 $y(1)
+    via metal1 metal2 0.6 $y(1)
+    pin inp metal2 0 [expr {$y(1) - 0.5}] 1.2 [expr {$y(1) + 0.5}]
+    rect metal2 0.35 $y(1) 0.85 $inp_y
+    rect metal2 0.35 [expr {$inp_y - 0.25}] 110.0 [expr {$inp_y + 0.25}]
+    via metal2 metal3 110.0 $inp_y
+    rect metal3 109.7 $inp_y 110.3 [expr {$mim_bottom + 0.5}]
+
+    # inn: west end of R2a up the west side and along the top edge to the C2 bottom plate
+    set inn_y [expr {$height - 0.5}]
+    detector_stub $west 1.6 $y(2)
+    rect metal1 1.35 [expr {$y(2) - 0.25}] 1.85 $inn_y
+    via metal1 metal2 1.6 $inn_y
+    pin inn metal2 0 [expr {$height - 1.0}] 1.2 $height
+    rect metal2 0 [expr {$inn_y - 0.25}] 150.0 [expr {$inn_y + 0.25}]
+    via metal2 metal3 150.0 $inn_y
+    rect metal3 149.7 [expr {$mim_top - 0.5}] 150.3 $inn_y
+}
+
+# cm_erramp: common-mode error amplifier with its lag network
+
+# A generated device with its lower-left corner at (x, y).
+proc erramp_device {name generator x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$generator $name {*}$args
+}
+
+# via1 on a 0.23 um source/drain stripe
+proc erramp_cut {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc erramp_tap {type x1 y1 x2 y2} {
+    rect ${type}diff $x1 $y1 $x2 $y2
+    rect ${type}diffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect locali $x1 $y1 $x2 $y2
+    rect viali [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+proc draw_cm_erramp {} {
+    # rails
+    rect metal1 0 0 89.0 2.0
+    rect metal2 0 0 89.0 2.0
+    rect via1 0.2 0.2 88.8 1.8
+    erramp_tap psub 0.3 0.6 88.7 1.4
+    rect metal1 0 54.0 89.0 56.0
+    rect metal2 0 54.0 89.0 56.0
+    rect via1 0.2 54.2 88.8 55.8
+    pin vss metal2 87.0 0 89.0 2.0
+    pin vdd metal2 87.0 54.0 89.0 56.0
+
+    # Lag capacitors, bottom plates abutting in a 2x2 block. The rows are
+    # spread by 1.2 um for the capm spacing and the gap is filled on metal3.
+    set index 1
+    foreach y {3.0 28.6} {
+        foreach x {0.5 26.36} {
+            erramp_device XCLAG$index sky130_fd_pr__cap_mim_m3_1 $x $y w 24 l 24 bconnect 0
+            incr index
+        }
+    }
+    rect metal3 0.5 27.4 52.22 28.6
+    rect metal4 0.895 27.005 24.505 28.995
+    rect metal4 26.755 27.005 50.365 28.995
+
+    # top plates up to the vdd rail
+    rect metal4 1.0 52.5 24.0 55.35
+    rect metal4 27.0 52.5 50.0 55.35
+    rect metal4 1.0 54.4 50.0 55.35
+    foreach x {5.0 15.0 30.0 45.0} {
+        via metal2 metal4 $x 55.0
+    }
+
+    # Mirror degeneration and lag resistors, one body each, left to right:
+    # RLAG2 RLAG1 RM1B RM1A RM2A RM2B
+    erramp_device XRES sky130_fd_pr__res_high_po_1p41 53.5 4.0 l 42.3 nx 6 guard 0
+    rect metal1 53.55 4.03 56.75 6.135
+    rect metal1 57.33 4.03 60.53 6.135
+    rect metal1 61.11 4.03 64.31 6.135
+    rect metal1 59.22 48.325 62.42 50.43
+    rect metal1 59.5 50.43 62.1 54.0
+
+    # lag node to the bottom plates
+    rect metal3 52.22 48.7 54.505 50.1
+    via metal1 metal3 54.205 49.4
+
+    # mirror row: dummy, A, B, B, A, dummy
+    set devices {XMD1 66.0 XMM1A 67.5 XMM2A 69.0 XMM2B 70.5 XMM1B 72.0 XMD2 73.5}
+    foreach {name x} $devices {
+        erramp_device $name sky130_fd_pr__pfet_01v8 $x 48.0 w 2.5 l 0.2 nf 1 guard 0 topc 1 botc 0
+    }
+    foreach x {66.0 73.5} {
+        rect metal1 [expr {$x + 0.21}] 50.6 [expr {$x + 0.93}] 54.0
+    }
+    rect metal1 67.925 51.015 72.715 51.245
+    rect metal1 69.7 50.81 70.94 51.85
+    via metal1 metal3 70.32 51.6
+    rect nwell 65.6 47.2 77.2 56.0
+    erramp_tap nsub 66.0 54.6 76.8 55.4
+
+    # mirror sources and drains
+    foreach {x y} {56.095 48.6 67.825 48.6 72.815 48.6 75.925 48.6
+                   57.985 49.4 68.315 49.4 72.325 49.4
+                   63.655 50.2 69.325 50.2 71.315 50.2} {
+        erramp_cut $x $y
+    }
+    rect metal2 55.965 48.4 76.055 48.8
+    rect metal2 57.855 49.2 72.455 49.6
+    rect metal2 63.525 50.0 71.445 50.4
+
+    # power-down pull-up on out
+    erramp_device XMPU sky130_fd_pr__pfet_01v8 75.6 47.6 w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+    rect metal1 76.25 49.1 76.48 54.0
+    rect metal1 76.0 47.665 77.45 47.895
+    via metal1 metal2 77.2 47.78
+    rect metal2 76.95 47.58 89.0 47.98
+    pin pdb metal2 88.0 47.28 89.0 48.28
+
+    # input pair, dummy A B B A dummy, tail diffusion shared in the middle
+    erramp_device XMED1 sky130_fd_pr__nfet_01v8 73.0 29.0 w 2.5 l 2 nf 1 guard 0 topc 1 botc 0
+    erramp_device XME12 sky130_fd_pr__nfet_01v8 76.08 29.0 w 2.5 l 2 nf 4 guard 0 topc 1 botc 0
+    erramp_device XMED2 sky130_fd_pr__nfet_01v8 86.03 29.0 w 2.5 l 2 nf 1 guard 0 topc 1 botc 0
+    foreach x {73.0 86.03} {
+        rect metal1 [expr {$x + 0.03}] 31.4 [expr {$x + 2.55}] 32.02
+    }
+    foreach x {73.145 75.435 78.515 83.095 86.175 88.465} {
+        erramp_cut $x 29.5
+    }
+    rect metal2 73.015 29.3 88.595 29.7
+    foreach x {76.225 85.385} {
+        erramp_cut $x 30.3
+    }
+    rect metal2 70.02 30.1 85.515 30.5
+    via metal2 metal3 70.32 30.3
+    rect metal3 70.12 30.3 70.52 51.6
+    erramp_cut 80.805 31.1
+    rect metal2 74.9 30.9 80.935 31.3
+
+    # output, from the mirror down to the pair
+    rect metal2 74.9 30.9 75.3 48.8
+    rect metal2 74.9 39.8 89.0 40.2
+    pin out metal2 88.0 39.5 89.0 40.5
+
+    # vs on the middle fingers, vref on the outer ones
+    rect metal1 78.68 31.79 82.93 32.02
+    rect metal1 80.58 31.79 81.03 32.66
+    erramp_cut 80.805 32.5
+    rect metal2 80.675 32.3 89.0 32.7
+    pin vs metal2 88.0 32.2 89.0 32.8
+    foreach x {76.39 83.26} {
+        rect metal1 $x 31.79 [expr {$x + 1.96}] 33.66
+        erramp_cut [expr {$x + 0.98}] 33.3
+    }
+    rect metal2 77.24 33.1 89.0 33.5
+    pin vref metal2 88.0 33.0 89.0 33.6
+
+    # tail source below the pair, on a substrate tap strip
+    erramp_device XMET sky130_fd_pr__nfet_01v8 78.37 23.0 w 5 l 1 nf 1 guard 0 topc 0 botc 1
+    rect metal1 78.4 28.44 78.63 29.13
+    erramp_tap psub 81.3 0.6 81.9 28.5
+    rect metal1 81.2 0 82.0 28.5
+    erramp_cut 79.805 24.0
+    erramp_cut 81.6 24.0
+    rect metal2 79.675 23.8 81.73 24.2
+    rect metal1 78.68 22.0 79.64 23.28
+    erramp_cut 79.16 22.3
+    rect metal2 79.03 22.1 89.0 22.5
+    pin vbn metal2 88.0 21.8 89.0 22.8
+}
+
+# fda_core top level: block placement and wiring
+
+# A block's cell with the lower-left of its outline at (x, y), after the turns
+# given (upsidedown, sideways).
+proc place {cell x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    foreach turn $args {
+        $turn
+    }
+    set bounds [box values]
+    set scale [cif scale out]
+    move [um [expr {$x - [lindex $bounds 0] * $scale}]] [um [expr {$y - [lindex $bounds 1] * $scale}]]
+    select clear
+}
+
+# straight wires of width w, centred on y or x
+proc hwire {layer x1 x2 y w} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $w / 2.0}]
+}
+
+proc vwire {layer x y1 y2 w} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
+}
+
+proc draw_fda_core {} {
+    # Row one holds the signal path, row two the error amplifier and the
+    # detector. Stage 1 and stage 2 are turned upside down so that sp sits
+    # below sn like the feedback array's pins, and cmc leaves stage 1 towards
+    # the error amplifier. The error amplifier is turned over so that its vs pin
+    # is the highest one that leaves downwards, and no wire crosses sense.
+    place fb_network 7.0 27.3
+    place fc_stage1 70.25 14.0 upsidedown
+    place cs_stage2 124.75 9.68 upsidedown
+    place cm_erramp 3.4 75.0 upsidedown
+    place cm_detector 97.5 89.0 sideways
+
+    # summing nodes
+    foreach {from to jog} {37.13 35.5 67.5 42.8 44.5 67.5} {
+        hwire metal2 64.65 $jog $from 0.6
+        vwire metal2 $jog $from $to 0.6
+        hwire metal2 [expr {$jog - 0.3}] 70.75 $to 0.6
+    }
+
+    # stage 1 outputs straight across to stage 2
+    hwire metal2 119.5 125.2 27.0 0.6
+    hwire metal2 119.5 125.2 53.1 0.6
+
+    # sense, the only wire between the error amplifier and the detector
+    hwire metal2 92.0 98.1 98.5 0.6
+    via metal2 metal3 98.1 98.5
+
+    # cmc straight down into stage 1
+    hwire metal2 92.0 93.5 91.0 0.5
+    via metal2 metal3 93.2 91.0
+    vwire metal3 93.2 91.0 65.5 0.4
+
+    # vref and vbn leave downwards beside cmc; vbn crosses the sense wire on
+    # metal3, a bias line on a quiet node.
+    hwire metal2 92.0 95.1 97.7 0.5
+    via metal2 metal3 94.8 97.7
+    vwire metal3 94.8 97.7 72.5 0.4
+    via metal2 metal3 94.8 72.5
+    hwire metal2 94.5 188.8 72.5 0.5
+    hwire metal2 92.0 96.3 108.7 0.5
+    via metal2 metal3 96.0 108.7
+    vwire metal3 96.0 108.7 73.5 0.4
+    via metal2 metal3 96.0 73.5
+    hwire metal2 95.7 189.8 73.5 0.5
+
+    # pdb runs under the detector to the bias column
+    hwire metal2 92.0 187.8 83.22 0.5
+
+    # bias column right of stage 2: pdb, vref, vbn, pd, vbp
+    via metal2 metal3 187.5 83.22
+    vwire metal3 187.5 83.22 0 0.4
+    via metal2 metal3 188.5 72.5
+    vwire metal3 188.5 72.5 0 0.4
+    via metal2 metal3 189.5 73.5
+    vwire metal3 189.5 73.5 7.25 0.4
+    via metal2 metal3 189.5 7.25
+    hwire metal2 184.5 187.8 35.8 0.6
+    via metal2 metal3 187.5 35.8
+    hwire metal2 184.5 190.8 40.18 0.5
+    via metal2 metal3 190.5 40.18
+    vwire metal3 190.5 40.18 5.25 0.4
+    via metal2 metal3 190.5 5.25
+    via metal2 metal3 184.15 37.78
+    hwire metal2 183.85 191.8 37.78 0.5
+    via metal2 metal3 191.5 37.78
+    vwire metal3 191.5 37.78 6.25 0.4
+    via metal2 metal3 191.5 6.25
+
+    # stage 1 bias pads down to the bottom edge, joined to their tracks
+    foreach {name x} {pd 71.865 vbn 74.59 vbp 86.75 vcp 96.9 vcn 100.55} {
+        vwire metal3 $x 14.5 0 0.4
+        pin $name metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
+    }
+    foreach {x y end} {71.865 5.25 190.8 86.75 6.25 191.8 74.59 7.25 189.8} {
+        via metal2 metal3 $x $y
+        hwire metal2 [expr {$x - 0.3}] $end $y 0.5
+    }
+    pin pdb metal3 187.3 0 187.7 1.0
+    pin vocm metal3 188.3 0 188.7 1.0
+
+    # Outputs: the feedback array's ends run along the bottom to the detector.
+    # outn takes the outer track so the two never cross.
+    vwire metal2 63.7 27.8 2.5 1.0
+    hwire metal2 63.2 265.9 2.5 1.0
+    vwire metal3 64.85 27.8 4.0 0.8
+    via metal2 metal3 64.85 4.0
+    hwire metal2 64.55 263.9 4.0 1.0
+    via metal2 metal3 263.5 4.0
+    vwire metal3 263.5 4.0 91.57 0.8
+    hwire metal2 260.63 263.9 91.57 1.0
+    via metal2 metal3 263.5 91.57
+    via metal2 metal3 265.5 2.5
+    vwire metal3 265.5 2.5 129.7 0.8
+    hwire metal2 260.63 265.9 129.7 1.0
+    via metal2 metal3 265.5 129.7
+    pin outp metal3 263.1 8.0 263.9 9.0
+    pin outn metal3 265.1 8.0 265.9 9.0
+    pin aop metal2 183.55 17.435 184.75 18.635
+    pin aon metal2 183.55 61.725 184.75 62.925
+
+    # inputs out to the left edge
+    hwire metal2 0 8.2 39.02 1.2
+    hwire metal2 0 8.2 40.91 1.2
+    pin inp metal2 0 38.42 1.2 39.62
+    pin inn metal2 0 40.31 1.2 41.51
+
+    # vss: bottom rail, a metal4 column up the left edge to the error
+    # amplifier's rail, the feedback array's rail into stage 1's tap strip,
+    # and a metal1 strap from the detector through stage 2's centre rail
+    rect metal1 0 0 266.0 2.0
+    pin vss metal1 3.0 0 6.0 2.0
+    vwire metal4 1.3 0.2 130.5 1.6
+    via metal1 metal4 1.3 1.0
+    hwire metal1 0.5 70.6 28.3 2.0
+    via metal1 metal4 1.3 28.3
+    hwire metal4 0.5 80.0 130.0 1.0
+    foreach x {63.4 78.4} {
+        via metal2 metal4 $x 130.0
+    }
+    vwire metal1 70.9 14.5 0 0.9
+    vwire metal1 196.0 90.0 0 2.0
+    hwire metal1 184.5 196.0 40.18 3.0
+
+    # vdd: a metal4 strap from the error amplifier's rail through stage 1's
+    # centre rail to the bottom bus, and stage 2's rails down to it
+    rect metal4 3.0 3.0 200.0 5.0
+    pin vdd metal4 3.0 3.0 6.0 5.0
+    vwire metal4 89.75 76.0 3.0 2.0
+    via metal2 metal4 89.75 76.0
+    via metal2 metal4 89.75 40.0
+    via metal3 metal4 166.85 11.18
+    vwire metal4 166.85 11.18 3.0 1.0
+}
+
+# Each block is drawn into its own cell, then placed and wired in the top cell.
 foreach block {fb_network fc_stage1 cs_stage2 cm_detector cm_erramp} {
     load $block
     draw_$block
