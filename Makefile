@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 PYTHON ?= python3
 
-.PHONY: all gds test pytest signoff oneoff r6-source crossings mismatch clean
+.PHONY: all gds test pytest signoff oneoff r6-source crossings schematic mismatch layout-png clean
 
 # the driver at typical: function, DC transfer and step settling
 all:
@@ -45,6 +45,14 @@ r6-source:
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_cold,ss_cold_rc_low,ss_hot_rc_low,ff_hot_low_rc_high
 crossings:
 	signoff sim benches/crossings.toml det func dc step wake startup dm_loop cm_loop --corner $(CROSSINGS) --samples 0
+
+# the layout plot in the README, drawn from the GDS by KLayout
+layout-png: gds
+	$(PYTHON_EXE) doc/plots/layout.py build/gds/fda_core.gds doc/plots/fda_core_layout.png
+
+# every bench on the schematic at the locked corners, beside the extracted figures in doc/extracted.md
+schematic:
+	signoff sim $(CONFIG) func dc step wake startup supply dm_loop cm_loop det noise --corner $(CORNERS) --schematic
 
 # 200 fixed-seed mismatch samples, recorded in doc/mismatch.md
 mismatch:

@@ -76,27 +76,73 @@ The last row is the project's own. It holds the crossing of fast, hot and low su
 resistors, where the PMOS loads have their least headroom. The verdict of that run was
 SIGNOFF OPEN, with the rows and parts listed in `signoff/pending` still open.
 
+## Layout
+
+`fda_core` (amplifier, detector and feedback resistors) is drawn by one Magic script,
+`layout/fda_core.tcl`, from the kit's device generators. `make gds` runs it in an empty
+`build/gds/` and writes `build/gds/fda_core.gds`. The core measures 266 um x 131 um. `bias_pd`
+is not drawn and is simulated from its schematic.
+
+The signal path runs left to right along the bottom row: the feedback array, stage 1 and
+stage 2, with stage 1 and stage 2 turned upside down so that each pair of wires between them
+runs straight and sp, sn, o1p and o1n stay a few um long. The error amplifier sits above stage
+1, with cmc dropping straight into it, and the detector lies beside the error amplifier, so
+sense is a single 6 um wire. The bias pins, pdb and vocm leave at the bottom edge, the inputs at
+the left, and outp and outn at the bottom right. aop and aon are labelled on stage 2's output
+pins, apart from outp and outn, which the level above joins to them.
+
+![fda_core layout](doc/plots/fda_core_layout.png)
+
+The plot is drawn from the GDS by `make layout-png` (`doc/plots/layout.py`).
+
+| block | matching |
+|---|---|
+| fb_network | Rin and every Rf unit of both sides in one common-centroid array of 1.41 um strips, dummy strips at both ends |
+| fc_stage1 | input pair as one ten-finger device, dummy AA BBBB AA dummy; halves mirrored about the centre line |
+| cs_stage2 | halves mirrored; the two Miller MIMs side by side, bottom plates on aop and aon |
+| cm_detector | R1 and R2 strips interdigitated, dummy strips at both ends; the two MIMs side by side, top plates on sense |
+| cm_erramp | input pair A B B A and PMOS mirror A B B A, each with end dummies; lag MIMs in a 2 x 2 block |
+
+Between the blocks, no supply or output wire crosses sense, sp, sn, o1p, o1n or cmc. Two bias
+lines do: vbn crosses the sense wire and pdb crosses cmc, each on another metal and both quiet
+nodes. Inside the blocks, cmc passes over stage 1's vdd rail and the error amplifier's vdd
+jumper, and vip and vin over stage 1's vss tap strip.
+
 ## Tools
 
 The project needs the `signoff` sign-off command, which judges every row against the locked
 limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`. The benches also need ngspice, the
-SKY130 PDK under `$PDK_ROOT` (sky130A), and Python 3 with the packages in `requirements.txt`.
+layout needs Magic, both need the SKY130 PDK under `$PDK_ROOT` (sky130A), and the measurements
+need Python 3 with the packages in `requirements.txt`.
 
 ```
 make         # the driver at typical: func, dc and step benches, figures printed
-make test    # CI: measurement tests, signoff run on every configuration in signoff/, open items
+make gds     # the drawn core, build/gds/fda_core.gds
+make test    # CI: measurement tests, the GDS, signoff run on every configuration in signoff/, open items
 ```
 
-`make oneoff` repeats the one-off runs named in `doc/design_review.rst`.
+`signoff/kasadcdriver.toml` holds every row of the specification and simulates the extracted
+core. `signoff/fda_core.toml` checks the drawn core on its own (DRC, LVS, extraction and the
+differential loop's phase margin at tt, ss_cold and ff_hot).
+
+These runs are kept outside CI, and their results are recorded in `doc/`:
+
+| target | runs | record |
+|---|---|---|
+| `make oneoff` | the one-off runs of the design review | `doc/design_review.rst` |
+| `make crossings` | eight corners beyond the locked four, on the schematic | `doc/corner_crossings.md` |
+| `make mismatch` | 200 mismatch samples of `dc` and `det` at tt and ss_cold | `doc/mismatch.md` |
+| `make schematic` | every bench on the schematic at the locked corners | `doc/extracted.md` |
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `cells/` | one hand-written subcircuit per block, plus `fda_core` (the cell to be drawn) and the top level |
+| `cells/` | one hand-written subcircuit per block, plus `fda_core` (the drawn cell) and the top level |
+| `layout/` | the Magic script that draws `fda_core` |
 | `benches/` | ngspice testbenches, one per bench of `signoff/kasadcdriver.toml`, and the one-off runs |
 | `measure/` | Python measurements that the benches call (best-fit linearity, settling time) |
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `tests/` | tests of the measurements, their inputs and the planted faults |
-| `doc/` | design review table, design failures |
+| `doc/` | design review table, design failures, corner crossings, mismatch, schematic against extracted |

@@ -45,3 +45,18 @@ lost 5 of 400 `dc` runs. Those samples carried 30 to 40 mV of differential outpu
 one end of the +-0.26 V sweep stopped between 0.997 V and 1.000 V and the measurement
 rightly refused to give a figure. The sweep now runs to +-0.28 V, which leaves about 80 mV of
 room at each end.
+
+## Input-pair dummies seen as a third device
+
+The first drawing of stage 1 put the input pair's end dummies on the fold-node diffusion with
+their gates on vss. LVS does not drop such a device, so the extracted core held a third
+nfet_01v8_lvt that the schematic does not have. Every end diffusion of the pair now sits on the
+tail and the dummy gates are tied to the tail too, so each dummy has all its terminals on one
+net and LVS drops it.
+
+## Contact spacing in a generated guard ring
+
+Asking the nfet generator for guard-ring contacts on both the bottom and the right side
+(`viagb` and `viagr`) drew ring contacts closer than the kit allows (ct.2) on the stage-2
+drivers. The drivers now take contacts on the bottom side only, which is also the side that
+meets the vss rail.
