@@ -43,38 +43,43 @@ integrator alone, near the differential loop.
 ## Results
 
 The table is taken from `build/signoff/kasadcdriver/spec/table.md` of the CI run
-(`bash .ci/run` in a fresh clone, empty HOME) of commit 8b5e042 on 2026-12-25. That run made
-`signoff run signoff/kasadcdriver.toml` with every bench at the four locked corners (tt,
-ss_cold, ss_hot, ff_hot) and 20 fixed-seed mismatch samples where the rows ask for them, and
-took 156 s on 8 cores. Every figure comes from the schematic netlists with estimated wire
-loads, because no layout exists yet.
+(`bash .ci/run` in a fresh clone, empty HOME) of commit b175716 on 2026-12-25. That run made
+`signoff run` on both configurations, with every bench of `signoff/kasadcdriver.toml` at the
+four locked corners (tt, ss_cold, ss_hot, ff_hot) and 20 fixed-seed mismatch samples where the
+rows ask for them, and took 169 s on 8 cores. Every figure comes from the extracted layout of
+`fda_core` (capacitance only) with `bias_pd` from its schematic. signoff reports the rows as
+"met on the schematic" because `bias_pd` has no layout.
 
 | row | limit | worst value | corner | source |
 |---|---|---|---|---|
-| function_tt | at most 1 % | 0.0066 % | tt | schematic |
-| function | at most 1 % | 0.0109 % | ff_hot | schematic |
-| linearity | at most 2 mV | 0.0045 mV | ff_hot | schematic |
-| cm_error | at most 20 mV | 7.85 mV | ss_cold, sample 5 | schematic |
-| gain_error (stretch) | no limit | 0.013 % | tt | schematic |
-| step_settle | at most 500 ns | 93.3 ns | ss_hot | schematic |
-| wake_settle | at most 2 us | 0.80 us | ss_cold | schematic |
-| startup | at most 20 mV | 1.96 mV | ss_cold | schematic |
-| pd_current | at most 200 nA at 85 C | 44.6 nA | ff_hot | schematic |
-| supply_current | at most 600 uA | 445.8 uA | tt | schematic |
-| pm_dm | at least 55 deg | 77.7 deg | ff_hot | schematic |
-| pm_cm | at least 55 deg | 65.1 deg | ff_hot | schematic |
-| det_shelf | at least -0.5 dB | -0.26 dB | ff_hot | schematic |
-| det_mismatch | at most 3 mV | 1.00 mV | tt, sample 4 | schematic |
-| det_load (stretch) | no limit | 898.9 kOhm (3 sigma) | tt | schematic |
-| noise (stretch) | at most 220 uV | 150.3 uV | ss_hot | schematic |
+| function_tt | at most 1 % | 0.0093 % | tt | core extracted, bias_pd schematic |
+| function | at most 1 % | 0.0128 % | ff_hot | core extracted, bias_pd schematic |
+| linearity | at most 2 mV | 0.0054 mV | ff_hot | core extracted, bias_pd schematic |
+| cm_error | at most 20 mV | 5.43 mV | ff_hot, sample 12 | core extracted, bias_pd schematic |
+| gain_error (stretch) | no limit | 0.018 % | tt | core extracted, bias_pd schematic |
+| step_settle | at most 500 ns | 98.5 ns | ss_hot | core extracted, bias_pd schematic |
+| wake_settle | at most 2 us | 0.83 us | ss_cold | core extracted, bias_pd schematic |
+| startup | at most 20 mV | 1.20 mV | ss_cold | core extracted, bias_pd schematic |
+| pd_current | at most 200 nA at 85 C | 44.9 nA | ff_hot | core extracted, bias_pd schematic |
+| supply_current | at most 600 uA | 445.4 uA | tt | core extracted, bias_pd schematic |
+| pm_dm | at least 55 deg | 77.8 deg | ff_hot | core extracted, bias_pd schematic |
+| pm_cm | at least 55 deg | 65.4 deg | ff_hot | core extracted, bias_pd schematic |
+| det_shelf | at least -0.5 dB | -0.19 dB | ff_hot | core extracted, bias_pd schematic |
+| det_mismatch | at most 3 mV | 1.09 mV | tt, sample 19 | core extracted, bias_pd schematic |
+| det_load (stretch) | no limit | 898.3 kOhm (3 sigma) | tt | core extracted, bias_pd schematic |
+| noise (stretch) | at most 220 uV | 152.3 uV | ss_hot | core extracted, bias_pd schematic |
 | thd | at most -70 dB | not measured, model not built | | |
 | model_bw | at most 10 % | not measured, model not built | | |
 | thd_stretch (stretch) | at most -76 dB | not measured, model not built | | |
-| linearity_ff_hot_low_supply | at most 2 mV | 0.0062 mV | ff, 85 C, 1.71 V | schematic |
+| linearity_ff_hot_low_supply | at most 2 mV | 0.0072 mV | ff, 85 C, 1.71 V | core extracted, bias_pd schematic |
 
 The last row is the project's own. It holds the crossing of fast, hot and low supply with low
 resistors, where the PMOS loads have their least headroom. The verdict of that run was
-SIGNOFF OPEN, with the rows and parts listed in `signoff/pending` still open.
+SIGNOFF OPEN, with only the model's rows and parts (listed in `signoff/pending`) still open.
+In the same run `signoff/fda_core.toml` ended in SIGNOFF PASS: the drawn core is DRC clean, its
+LVS matches 63 devices and 15 ports, and its differential loop keeps 77.8 to 78.9 deg of phase
+margin at tt, ss_cold and ff_hot. `doc/extracted.md` sets every row's schematic and extracted
+figures side by side.
 
 ## Layout
 
