@@ -31,15 +31,16 @@ extracted figures come from the CI run of the same commit that the README names.
 | linearity_ff_hot_low_supply | at most 2 mV | 0.0062 mV | ff, 85 C, 1.71 V | 0.0072 mV | ff, 85 C, 1.71 V |
 
 The wiring costs little. Both loops lose 1 to 2 deg of phase margin. Among the extracted
-capacitances that bear on them are 55 fF between each output and its Miller capacitor's
-top-plate strap, about 4 % on top of the compensation capacitor, and 219 fF from the error
-amplifier's lag node to vdd, about 5 % on top of the lag capacitor. The shelf moves from -0.16 dB to -0.19 dB. The
-sense node carries about 11 fF to ground and to quiet nets beyond the devices, against about
-85 fF of room below the -0.5 dB limit. The gain error grows from 0.013 % to 0.018 %, because
-the extracted junction areas of the first stage (the generator's fingers, not the schematic's
-hand-entered areas) differ and the open-loop gain at 1 kHz drops from 77.2 dB to 74.8 dB at
-tt.
+capacitances that bear on them are 55 fF between each output and its Miller capacitor's top-
+plate strap, about 4 % on top of the compensation capacitor, and 219 fF from the error
+amplifier's lag node to vdd, about 5 % on top of the lag capacitor. The shelf moves from -0.16
+dB to -0.19 dB. The sense node carries about 11 fF to ground and to quiet nets beyond the
+devices, against about 85 fF of room below the -0.5 dB limit. The gain error grows from 0.013 %
+to 0.018 % with the differential loop gain at 1 kHz, which drops from 77.2 dB to 74.8 dB at tt.
+The extracted devices carry Magic's junction areas and the generator's finger counts in place
+of the schematic's hand-entered areas and nf, which we take to be the main cause. No run has
+separated that from the wiring.
 
 The function_tt and supply-current rows are judged at tt alone, so both columns give the
-typical figure, although `make schematic` prints them at every corner. The mismatch rows draw the same seeds in both runs, but the sample that leads changes with
-the extracted parasitics.
+typical figure, although `make schematic` prints them at every corner. The mismatch rows draw
+the same seeds in both runs, but the sample that leads changes with the extracted parasitics.
