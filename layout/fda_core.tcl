@@ -25,6 +25,26 @@ proc device {name generator x y args} {
     select clear
 }
 
+# Move the selection so that the lower-left of its bounding box lands on (x, y).
+proc move_lower_left {x y} {
+    set bounds [box values]
+    set scale [cif scale out]
+    move [um [expr {$x - [lindex $bounds 0] * $scale}]] [um [expr {$y - [lindex $bounds 1] * $scale}]]
+    select clear
+}
+
+# A generated device with the lower-left of its bounding box at (x, y), after
+# the given turns (clockwise 90, sideways).
+proc device_at {name generator x y turns args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    foreach turn $turns {
+        eval $turn
+    }
+    move_lower_left $x $y
+}
+
 # via stack: cut size and the metal pad around it, per cut layer
 array set cut_above {li viali metal1 via1 metal2 via2 metal3 via3 metal4 via4}
 array set layer_above {li metal1 metal1 metal2 metal2 metal3 metal3 metal4 metal4 metal5}
@@ -56,19 +76,6 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # fb_network: Rin and Rf units in one common-centroid array
 
-# Place a generated strip array turned to run along x, lower-left of its
-# bounding box at (x, y).
-proc fb_network_array {name x y args} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name {*}$args
-    select cell $name
-    clockwise 90
-    set bounds [box values]
-    set scale [cif scale out]
-    move [um [expr {$x - [lindex $bounds 0] * $scale}]] [um [expr {$y - [lindex $bounds 1] * $scale}]]
-    select clear
-}
-
 # A metal1 stub along y = row, from x1 to a via1 at x2.
 proc fb_network_stub {x1 x2 y} {
     rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.25}] [expr {max($x1, $x2)}] [expr {$y + 0.25}]
@@ -88,7 +95,8 @@ proc draw_fb_network {} {
     }
 
     # Array, bottom to top: D Rfp Rfn Rfp Rfn Rinp Rinn Rfp Rfn Rfp Rfn D
-    fb_network_array units $left $bottom w 1.41 l 42.3 nx 12 guard 1
+    device_at units sky130_fd_pr__res_high_po_1p41 $left $bottom {{clockwise 90}} \
+        w 1.41 l 42.3 nx 12 guard 1
 
     # Contact centres on the two ends
     set west [expr {$left + 1.9}]
@@ -543,21 +551,6 @@ proc draw_cs_stage2 {} {
 
 # cm_detector: R1/R2 strip array and the two MIMs
 
-# Place a generated device with the lower-left of its bounding box at
-# (x, y), after the given turns (clockwise 90, sideways).
-proc detector_place {name generator x y turns args} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$generator $name {*}$args
-    select cell $name
-    foreach turn $turns {
-        eval $turn
-    }
-    set bounds [box values]
-    set scale [cif scale out]
-    move [um [expr {$x - [lindex $bounds 0] * $scale}]] [um [expr {$y - [lindex $bounds 1] * $scale}]]
-    select clear
-}
-
 # A horizontal metal1 stub at height y
 proc detector_stub {x1 x2 y} {
     rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.25}] [expr {max($x1, $x2)}] [expr {$y + 0.25}]
@@ -576,7 +569,7 @@ proc draw_cm_detector {} {
     set east [expr {$right - 1.9}]
 
     # Strips, bottom to top: D R1a R2a R2b R1b R1c R2c D
-    detector_place strips sky130_fd_pr__res_high_po_0p35 $left $bottom {{clockwise 90}} \
+    device_at strips sky130_fd_pr__res_high_po_0p35 $left $bottom {{clockwise 90}} \
         w 0.35 l 150 nx 8 guard 1
 
     # Dummies shorted to the guard ring, so LVS drops them
@@ -608,8 +601,8 @@ proc draw_cm_detector {} {
     set mim_bottom 11.3
     set c1_left 104.11
     set c2_left 134.97
-    detector_place c1 sky130_fd_pr__cap_mim_m3_1 $c1_left $mim_bottom sideways w 27 l 27
-    detector_place c2 sky130_fd_pr__cap_mim_m3_1 $c2_left $mim_bottom {} w 27 l 27
+    device_at c1 sky130_fd_pr__cap_mim_m3_1 $c1_left $mim_bottom sideways w 27 l 27
+    device_at c2 sky130_fd_pr__cap_mim_m3_1 $c2_left $mim_bottom {} w 27 l 27
     set mim_top [expr {$mim_bottom + 27.4}]
 
     # out, from the R1c and R2c ends up to the top plates. The metal3 pin
@@ -809,10 +802,7 @@ proc place {cell x y args} {
     foreach turn $args {
         $turn
     }
-    set bounds [box values]
-    set scale [cif scale out]
-    move [um [expr {$x - [lindex $bounds 0] * $scale}]] [um [expr {$y - [lindex $bounds 1] * $scale}]]
-    select clear
+    move_lower_left $x $y
 }
 
 # straight wires of width w, centred on y or x
