@@ -5,7 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 PYTHON ?= python3
 
-.PHONY: all gds test pytest signoff oneoff r6-source crossings schematic mismatch layout-png clean
+# the Verilog-A model, compiled for ngspice
+model: build/model/kasadcdriver.osdi
+
+build/model/kasadcdriver.osdi: model/kasadcdriver.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+.PHONY: all gds model test pytest signoff oneoff r6-source crossings schematic mismatch layout-png clean
 
 # the driver at typical: function, DC transfer and step settling
 all:
@@ -20,7 +27,7 @@ gds:
 		|| { tail -20 magic.log; exit 1; }
 	test -s build/gds/fda_core.gds || { tail -20 build/gds/magic.log; exit 1; }
 
-test: pytest gds signoff
+test: pytest gds model signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -47,6 +47,7 @@ if abs(out_cm - 0.9) < 0.1
   let loop = h/(1-h)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  wrdata cm_loop.txt loop_db loop_deg
 
   * Measure only a crossing that exists, because a failed meas is an error.
   let crossing_hz = 0

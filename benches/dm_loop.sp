@@ -54,6 +54,7 @@ if abs(out_cm - 0.9) < 0.1
   let loop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  wrdata dm_loop.txt loop_db loop_deg
 
   * loop gain at 1 kHz, the sweep's first point, where the loop corrects the output swing
   let loop_1k_db = loop_db[0]

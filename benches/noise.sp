@@ -26,6 +26,11 @@ cloadn outn 0 2p
 
 .control
 run
+
+* output noise density
+setplot noise1
+wrdata noise.txt onoise_spectrum
+
 setplot noise2
 let vn_uvrms = 1e6*onoise_total
 print vn_uvrms

@@ -37,6 +37,20 @@ def read_columns(path, vectors):
     return scale, [table[:, 2 * index + 1] for index in range(vectors)]
 
 
+def read_operating_point(path, count):
+    """The values of a wrdata file written in an operating-point plot: one row, each value after a copy of the first."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a numeric table: {error}") from None
+    if table.shape != (1, 2 * count) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} is not one row of {count} finite values")
+    return table[0, 1::2]
+
+
 def main(measure):
     """Run a measurement that prints figures, and exit non-zero with a reason when it can't."""
     try:
