@@ -12,7 +12,7 @@ build/model/kasadcdriver.osdi: model/kasadcdriver.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-.PHONY: all gds model test pytest signoff oneoff r6-source crossings schematic mismatch layout-png clean
+.PHONY: all gds model test pytest signoff oneoff r6-source crossings schematic mismatch layout-png plots clean
 
 # the driver at typical: function, DC transfer and step settling
 all:
@@ -65,6 +65,10 @@ schematic:
 mismatch:
 	signoff sim $(CONFIG) dc det --corner tt,ss_cold --samples 200
 	$(PYTHON) -m measure.spread build/signoff/kasadcdriver.sim.dc+det/spec/values.csv cm_error det_mismatch
+
+# the datasheet's plots, from the output folder of signoff run on the project configuration
+plots: gds
+	$(PYTHON) doc/plots/datasheet.py build/signoff/kasadcdriver
 
 clean:
 	rm -rf build spec

@@ -97,8 +97,8 @@ def parameters(runs):
     found.update(fit.open_loop(runs["frequency"], runs["loop"], beta))
     found.update(fit.swing(runs["vod"], runs["vd"]))
     found["vlim"] = fit.output_limit(runs["vod"])
-    if fit.folds(found, 2 * found["vlim"]):
-        raise MeasureError("the gain-over-swing polynomial stops rising within twice the output limit")
+    if fit.folds(found):
+        raise MeasureError("the gain-over-swing polynomial stops rising within its fitted span")
     found.update(fit.common_mode(runs["frequency"], runs["common"]))
     found["vcm0"] = runs["vcm_common"] - found["kcm"] * 0.9
     found["idd"] = runs["idd"]
@@ -108,7 +108,7 @@ def parameters(runs):
     return found
 
 
-MODEL_KEYS = ["rin", "rf", "rdet", "a0", "t1", "t2", "t3", "tz", "vos", "k2", "k3", "k4", "k5", "vlim",
+MODEL_KEYS = ["rin", "rf", "rdet", "a0", "t1", "t2", "t3", "tz", "vos", "vfit", "k2", "k3", "k4", "k5", "vlim",
               "kcm", "vcm0", "tcz", "tcp", "tc0", "qcm", "tc3", "idd", "ipd", "vbias", "rbias"]
 
 
@@ -119,6 +119,12 @@ def write_model_card(found, path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def sine(closed_gain):
+    step = 1 / (FREQUENCY * SAMPLES_PER_PERIOD)
+    return {"AMPLITUDE": f"{FULL_SCALE / closed_gain:.9g}", "FREQUENCY": f"{FREQUENCY:g}",
+            "STEP": f"{step:.9g}", "STOP": f"{(SETTLING_PERIODS + PERIODS) / FREQUENCY:.9g}"}
+
+
 def model_runs(env, folder, found, closed_gain):
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI} is missing; run make model")
@@ -126,13 +132,10 @@ def model_runs(env, folder, found, closed_gain):
         raise MeasureError(f"{OSDI} is older than {SOURCE}; run make model")
     card = folder / "model_parameters.spice"
     write_model_card(found, card)
-    step = 1 / (FREQUENCY * SAMPLES_PER_PERIOD)
-    values = {"PARAMETERS": card, "OSDI": OSDI, "VDD": env["SIGNOFF_VDD"],
-              "AMPLITUDE": f"{FULL_SCALE / closed_gain:.9g}", "FREQUENCY": f"{FREQUENCY:g}",
-              "STEP": f"{step:.9g}", "STOP": f"{(SETTLING_PERIODS + PERIODS) / FREQUENCY:.9g}"}
+    values = {"PARAMETERS": card, "OSDI": OSDI, "VDD": env["SIGNOFF_VDD"]} | sine(closed_gain)
     simulate("model_ac.sp", folder, values)
     simulate("model_tran.sp", folder, values | {"OUTPUT": "model_tran.txt"})
-    coarse = values | {"OUTPUT": "model_tran_coarse.txt", "STEP": f"{2 * step:.9g}"}
+    coarse = values | {"OUTPUT": "model_tran_coarse.txt", "STEP": f"{2 / (FREQUENCY * SAMPLES_PER_PERIOD):.9g}"}
     simulate("model_tran.sp", folder, coarse, "model_tran_coarse.sp")
 
 
@@ -143,6 +146,8 @@ def measure():
     found = parameters(runs)
     closed_gain = abs(runs["closed"][0])
     model_runs(env, folder, found, closed_gain)
+    transistor_values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT}
+    simulate("transistor_tran.sp", folder, transistor_values | sine(closed_gain))
 
     frequency, (model_closed,) = read_columns(folder / "model_ac.txt", 1)
     bw_model = bandwidth.minus_3db_hz(frequency, model_closed)
@@ -160,10 +165,18 @@ def measure():
                            "so it is not resolved")
     spectrum.write_spectrum(folder / "model_spectrum.txt", *spectrum.spectrum(time, vod, FREQUENCY, PERIODS))
 
+    # the transistors' own THD, for the datasheet; no row judges it
+    transistor_time, (transistor_vod,) = read_columns(folder / "transistor_tran.txt", 1)
+    transistor = spectrum.harmonics(transistor_time, transistor_vod, FREQUENCY, PERIODS)
+    if transistor.thd_db - transistor.floor_dbc < FLOOR_MARGIN_DB:
+        raise MeasureError(f"the transistors' THD {transistor.thd_db:.1f} dB is within {FLOOR_MARGIN_DB} dB of "
+                           f"the numerical floor {transistor.floor_dbc:.1f} dBc, so it is not resolved")
+
     loop_10k = np.interp(np.log(FREQUENCY), np.log(runs["frequency"]), np.abs(runs["loop"]))
     return [
         ("thd_db", tones.thd_db),
         ("bw_err_pct", bandwidth.error_pct(bw_model, bw_transistor)),
+        ("thd_transistor_db", transistor.thd_db),
         ("thd_floor_db", tones.floor_dbc),
         ("thd_step_change_db", abs(coarse.thd_db - tones.thd_db)),
         ("vod_peak_v", tones.fundamental),

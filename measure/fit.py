@@ -7,7 +7,7 @@ from .common import MeasureError
 
 SOURCE_OHM = 50.0
 SWING_SPAN = 1.2
-LIMIT_SHARPNESS = 24
+LIMIT_SHARE = 0.9
 
 
 def _check(frequency, response):
@@ -87,9 +87,11 @@ def swing(vod, vd, span=SWING_SPAN):
     """vos and k2..k5 of a0 (vd - vos) = v + k2 v^2 + k3 v^3 + k4 v^4 + k5 v^5, over |v| <= span.
 
     The DC sweep's own small-signal gain normalises the polynomial, so only the gain's
-    variation over the swing is taken from it.
+    variation over the swing is taken from it. An output that limits below span is fitted
+    up to 90 % of its limit, and the model's output limit takes over above that.
     """
     vod, vd = np.asarray(vod, float), np.asarray(vd, float)
+    span = min(span, LIMIT_SHARE * output_limit(vod))
     inside = np.abs(vod) <= span
     if inside.sum() < 12 or vod[inside].min() > -0.9 * span or vod[inside].max() < 0.9 * span:
         raise MeasureError(f"the DC sweep does not cover +-{span} V of output")
@@ -99,7 +101,7 @@ def swing(vod, vd, span=SWING_SPAN):
         raise MeasureError("the summing-node voltage does not rise with the output")
     k = coefficients[2:] / slope
     rest = vd[inside] - np.polynomial.polynomial.polyval(vod[inside], coefficients)
-    return {"vos": vos, "k2": k[0], "k3": k[1], "k4": k[2], "k5": k[3],
+    return {"vos": vos, "vfit": span, "k2": k[0], "k3": k[1], "k4": k[2], "k5": k[3],
             "swing_fit_err": np.abs(rest).max() / (slope * span)}
 
 
@@ -111,9 +113,9 @@ def output_limit(vod):
     return min(vod.max(), -vod.min())
 
 
-def folds(parameters, reach):
-    """Whether v + k2 v^2 + ... + k5 v^5 stops rising somewhere within +-reach."""
-    v = np.linspace(-reach, reach, 2001)
+def folds(parameters):
+    """Whether v + k2 v^2 + ... + k5 v^5 stops rising somewhere within the fitted span."""
+    v = np.linspace(-parameters["vfit"], parameters["vfit"], 2001)
     slope = 1 + 2 * parameters["k2"] * v + 3 * parameters["k3"] * v**2 + 4 * parameters["k4"] * v**3 \
         + 5 * parameters["k5"] * v**4
     return bool(np.any(slope <= 0))

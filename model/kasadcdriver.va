@@ -5,7 +5,7 @@
 module kasadcdriver(inp, inn, outp, outn, vocm, ibias, pd, vdd, vss);
     inout inp, inn, outp, outn, vocm, ibias, pd, vdd, vss;
     electrical inp, inn, outp, outn, vocm, ibias, pd, vdd, vss;
-    electrical sp, sn, pole1, pole2, pole3, ideal, cm, cm_rate, cm_lead, cm_lag;
+    electrical sp, sn, pole1, pole2, pole3, cm, cm_rate, cm_lead, cm_lag;
 
     // feedback network and detector
     parameter real rin = 10e3 from (0:inf);
@@ -20,7 +20,9 @@ module kasadcdriver(inp, inn, outp, outn, vocm, ibias, pd, vdd, vss);
     parameter real tz = 0;
     parameter real vos = 0;
 
-    // gain over the swing: a0 (vd - vos) = v + k2 v^2 + k3 v^3 + k4 v^4 + k5 v^5
+    // gain over the swing, at DC: a0 (vd - vos) = v + k2 v^2 + k3 v^3 + k4 v^4 + k5 v^5 within
+    // +-vfit, and straight on beyond it with the slope at its ends
+    parameter real vfit = 1.2 from (0:inf);
     parameter real k2 = 0;
     parameter real k3 = 0;
     parameter real k4 = 0;
@@ -48,7 +50,7 @@ module kasadcdriver(inp, inn, outp, outn, vocm, ibias, pd, vdd, vss);
     localparam real pd_edge = 0.02;
     localparam real g_off = 1e-12;
 
-    real on, vd, v, limited;
+    real on, vd, v, inside, slope, bend, limited;
 
     analog begin
         on = 1 / (1 + exp((V(pd, vss) - 0.5 * V(vdd, vss)) / pd_edge));
@@ -60,18 +62,26 @@ module kasadcdriver(inp, inn, outp, outn, vocm, ibias, pd, vdd, vss);
         I(outp, sn) <+ V(outp, sn) / rf;
         I(outp, outn) <+ V(outp, outn) / rdet;
 
+        // gain over the swing
+        // The bend is subtracted ahead of the dominant pole, as the Miller loop of the output
+        // stage puts it: the outer loop then corrects it with its full DC gain at every frequency
+        // below the pole, which is what the transistors show at 10 kHz.
+        v = V(pole3);
+        inside = min(max(v, -vfit), vfit);
+        slope = 2*k2 * inside + 3*k3 * inside*inside + 4*k4 * inside*inside*inside + 5*k5 * inside*inside*inside*inside;
+        bend = k2 * inside*inside + k3 * inside*inside*inside + k4 * inside*inside*inside*inside
+            + k5 * inside*inside*inside*inside*inside + slope * (v - inside);
+
         // open-loop poles and zero, in volts at the output
         vd = V(sp, sn) - vos;
-        I(pole1) <+ V(pole1) - on * a0 * vd;
+        I(pole1) <+ V(pole1) - on * (a0 * vd - bend);
         I(pole1) <+ t1 * ddt(V(pole1));
         I(pole2) <+ V(pole2) - V(pole1);
         I(pole2) <+ t2 * ddt(V(pole2));
         I(pole3) <+ V(pole3) - V(pole2) - tz * ddt(V(pole2));
         I(pole3) <+ t3 * ddt(V(pole3));
 
-        // gain over the swing, solved at the node ideal, then the output limit
-        v = V(ideal);
-        I(ideal) <+ v + k2 * v*v + k3 * v*v*v + k4 * v*v*v*v + k5 * v*v*v*v*v - V(pole3);
+        // output limit
         limited = v / pow(1 + pow((v / vlim) * (v / vlim), 12), 1.0 / 24);
 
         // common-mode loop

@@ -67,10 +67,16 @@ def test_swing_keeps_the_sign_of_an_even_term():
     assert found["k2"] == pytest.approx(-0.01, rel=1e-6)
 
 
-def test_swing_short_of_the_span_fails():
+def test_swing_of_an_output_limited_below_the_span_is_fitted_under_its_limit():
     short = np.linspace(-1.0, 1.0, 201)
+    found = fit.swing(short, 3.5e-5 * (short + 0.05 * short**3))
+    assert found["k3"] == pytest.approx(0.05, rel=1e-6)
+
+
+def test_swing_with_too_few_points_fails():
+    sparse = np.linspace(-1.7, 1.7, 9)
     with pytest.raises(MeasureError):
-        fit.swing(short, 3.5e-5 * short)
+        fit.swing(sparse, 3.5e-5 * sparse)
 
 
 def test_output_limit_takes_the_smaller_extreme_in_either_order():
@@ -84,10 +90,11 @@ def test_output_limit_of_one_polarity_fails():
 
 
 def test_folds_only_where_the_polynomial_turns():
-    rising = {"k2": 0.0, "k3": 0.03, "k4": 0.0, "k5": 0.02}
-    turning = {"k2": 0.0, "k3": 0.0, "k4": 0.0, "k5": -0.1}
-    assert not fit.folds(rising, 3.5)
-    assert fit.folds(turning, 3.5)
+    rising = {"vfit": 1.2, "k2": 0.0, "k3": 0.03, "k4": 0.0, "k5": 0.02}
+    turning = {"vfit": 1.2, "k2": 0.0, "k3": 0.0, "k4": 0.0, "k5": -0.2}
+    assert not fit.folds(rising)
+    assert fit.folds(turning)
+    assert not fit.folds(turning | {"vfit": 0.9})
 
 
 def test_resistors_round_trip():

@@ -1,0 +1,122 @@
+"""Prints the results table of the README and the datasheet from one signoff output folder.
+
+usage: python3 doc/results_table.py build/signoff/kasadcdriver
+"""
+
+import csv
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIGS = [ROOT / "signoff/kasadcdriver.limits.toml", ROOT / "signoff/kasadcdriver.toml"]
+MODEL_ROWS = {"thd", "thd_stretch", "model_bw"}
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# figures that the benches print beside their rows
+OTHERS = [
+    ("model", "bw_transistor_mhz", "closed-loop -3 dB bandwidth, transistors", "MHz"),
+    ("model", "bw_model_mhz", "closed-loop -3 dB bandwidth, model", "MHz"),
+    ("model", "loop_10k_db", "differential loop gain at 10 kHz", "dB"),
+    ("model", "vlim_v", "differential output limit (DC sweep)", "V"),
+    ("dm_loop", "loop_1k_db", "differential loop gain at 1 kHz", "dB"),
+    ("dm_loop", "ugf_mhz", "differential loop crossover", "MHz"),
+    ("cm_loop", "ugf_mhz", "common-mode loop crossover", "MHz"),
+]
+
+
+def rows_of_configs():
+    rows = []
+    for config in CONFIGS:
+        rows += tomllib.loads(config.read_text()).get("spec", [])
+    return rows
+
+
+def signoff_table(path):
+    """signoff's own summary, by the row's description: limit, worst, where and status."""
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        sys.exit(f"error: {path} holds no table")
+
+    # descriptions may hold an escaped bar
+    def cells(line):
+        return [cell.strip().replace("\\|", "|") for cell in line.replace("\\|", "\0").strip("|").split("|")]
+
+    header = cells(lines[0].replace("\0", "\\|"))
+    table = {}
+    for line in lines[2:]:
+        found = dict(zip(header, (cell.replace("\0", "|") for cell in cells(line))))
+        table[found["Row"]] = found
+    return table
+
+
+def typical(records):
+    """The value at tt, or the median of the tt samples where the row draws mismatch."""
+    plain = [float(record["value"]) for record in records if record["where"] == "tt"]
+    if plain:
+        return f"{plain[0]:.4g}"
+    sampled = [float(record["value"]) for record in records if record["where"].startswith("tt sample")]
+    if sampled:
+        return f"{statistics.median(sampled):.4g} (median of {len(sampled)} samples)"
+    return "not run at tt"
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    spec = Path(sys.argv[1]) / "spec"
+    for path in (spec / "table.md", spec / "values.csv"):
+        if not path.is_file():
+            sys.exit(f"error: {path} is missing")
+    table = signoff_table(spec / "table.md")
+    values = {}
+    with (spec / "values.csv").open() as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append(record)
+
+    print("| row | limit | typical (tt) | worst | at | unit | from |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows_of_configs():
+        name = row["name"]
+        about = row["about"] + (", stretch" if row.get("stretch") and "stretch" not in row["about"] else "")
+        summary = table.get(row["about"]) or table.get(about)
+        if summary is None or name not in values:
+            sys.exit(f"error: row {name} is not in {spec}")
+        source = "model, fitted to the transistors" if name in MODEL_ROWS else "transistors"
+        print(f"| {name} | {summary['Limit']} | {typical(values[name])} | {summary['Worst']} | {summary['Where']} "
+              f"| {summary['Unit']} | {source} |")
+    print()
+    others(spec)
+
+
+def printed(spec, bench, name):
+    """A figure printed by a bench at each locked corner, from its run log."""
+    found = {}
+    for corner in CORNERS:
+        folder = spec / bench / corner
+        logs = [folder / "command.log", folder / "run.log"]
+        log = next((path for path in logs if path.is_file()), None)
+        if log is None:
+            sys.exit(f"error: {folder} holds no run log")
+        values = [float(match.group(2)) for match in map(FIGURE.match, log.read_text().splitlines())
+                  if match and match.group(1) == name]
+        if len(values) != 1:
+            sys.exit(f"error: {log} prints {name} {len(values)} times")
+        found[corner] = values[0]
+    return found
+
+
+def others(spec):
+    print("| figure | typical (tt) | least | greatest | unit | bench |")
+    print("|---|---|---|---|---|---|")
+    for bench, name, about, unit in OTHERS:
+        found = printed(spec, bench, name)
+        least, greatest = min(found.values()), max(found.values())
+        print(f"| {about} | {found['tt']:.4g} | {least:.4g} | {greatest:.4g} | {unit} | {bench} |")
+
+
+if __name__ == "__main__":
+    main()

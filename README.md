@@ -113,18 +113,46 @@ lines do: vbn crosses the sense wire and pdb crosses cmc, each on another metal 
 nodes. Inside the blocks, cmc passes over stage 1's vdd rail and the error amplifier's vdd
 jumper, and vip and vin over stage 1's vss tap strip.
 
+## Behavioural model
+
+`model/kasadcdriver.va` is a Verilog-A model of the macro at its pins, compiled with OpenVAF by
+`make model`. It holds the input and feedback resistors, the open-loop gain with three poles and
+a zero, the gain's variation over the output swing, the output limit, the common-mode loop, the
+supply current and the power-down state. The command bench `model` (`benches/model.py`) fits
+every parameter at each corner from transistor runs on the extracted core, then runs the model
+for the `thd` and `model_bw` rows. The fitting, THD and bandwidth code is in `measure/` and
+uses numpy and scipy. `doc/datasheet.md` gives the model's equations, where each parameter
+comes from, and what the model leaves out.
+
+The macro has no logic, because pd is decoded by two transistor inverters in `bias_pd`, so
+there is no RTL, logic testbench, OpenROAD flow or logic fault.
+
+## Planted faults
+
+Each fault is a patch that a test applies to a copy of the project. Its first lines say that it
+is a deliberate test bug.
+
+| patch | slip | configuration | caught by |
+|---|---|---|---|
+| `tests/faults/erramp_inputs_swapped.patch` | the error amplifier's inputs swapped, in the schematic and the layout script | `signoff/kasadcdriver.toml` | `spec:function_tt` |
+| `tests/faults/detector_mim_reversed.patch` | one detector MIM turned over in the layout script | `signoff/fda_core.toml` | `lvs` |
+| `tests/faults/output_drivers_narrow.patch` | the output drivers at a tenth of their width, in the schematic and the layout script | `signoff/kasadcdriver.toml` | `spec:thd` |
+
 ## Tools
 
 The project needs the `signoff` sign-off command, which judges every row against the locked
 limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`. The benches also need ngspice, the
-layout needs Magic, both need the SKY130 PDK under `$PDK_ROOT` (sky130A), and the measurements
-need Python 3 with the packages in `requirements.txt`.
+layout needs Magic, the model needs OpenVAF, all need the SKY130 PDK under `$PDK_ROOT`
+(sky130A), and the measurements need Python 3 with the packages in `requirements.txt`. The
+pins there are the newest releases that install on the machine's Python 3.11 (scipy 1.18 needs
+Python 3.12). The layout plots use the klayout module of `$PYTHON_EXE`.
 
 ```
 make         # the driver at typical: func, dc and step benches, figures printed
 make gds     # the drawn core, build/gds/fda_core.gds
-make test    # CI: measurement tests, the GDS, signoff run on every configuration in signoff/, open items
+make model   # the Verilog-A model, build/model/kasadcdriver.osdi
+make test    # CI: measurement tests, the GDS, the model, signoff run on every configuration in signoff/, open items
 ```
 
 `signoff/kasadcdriver.toml` holds every row of the specification and simulates the extracted
@@ -139,6 +167,7 @@ These runs are kept outside CI, and their results are recorded in `doc/`:
 | `make crossings` | eight corners beyond the locked four, on the schematic | `doc/corner_crossings.md` |
 | `make mismatch` | 200 mismatch samples of `dc` and `det` at tt and ss_cold | `doc/mismatch.md` |
 | `make schematic` | every bench on the schematic at the locked corners | `doc/extracted.md` |
+| `make plots` | the datasheet's plots from the CI run's output folder | `doc/datasheet.md` |
 
 ## Layout of the repository
 
@@ -146,8 +175,9 @@ These runs are kept outside CI, and their results are recorded in `doc/`:
 |---|---|
 | `cells/` | one hand-written subcircuit per block, plus `fda_core` (the drawn cell) and the top level |
 | `layout/` | the Magic script that draws `fda_core` |
-| `benches/` | ngspice testbenches, one per bench of `signoff/kasadcdriver.toml`, and the one-off runs |
-| `measure/` | Python measurements that the benches call (best-fit linearity, settling time) |
+| `benches/` | ngspice testbenches, one per bench of `signoff/kasadcdriver.toml`, the model bench and its decks, and the one-off runs |
+| `model/` | the Verilog-A model |
+| `measure/` | Python measurements that the benches call (best-fit linearity, settling time, THD, bandwidth, the model's fits) |
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `tests/` | tests of the measurements, their inputs and the planted faults |
-| `doc/` | design review table, design failures, corner crossings, mismatch, schematic against extracted |
+| `doc/` | datasheet and its plots, design review table, design failures, corner crossings, mismatch, schematic against extracted |

@@ -60,3 +60,35 @@ Asking the nfet generator for guard-ring contacts on both the bottom and the rig
 (`viagb` and `viagr`) drew ring contacts closer than the kit allows (ct.2) on the stage-2
 drivers. The drivers now take contacts on the bottom side only, which is also the side that
 meets the vss rail.
+
+## Model transient stalled on its own tolerances
+
+The first run of the model's 10 kHz transient, before the deck was first committed, set reltol
+to 1e-7 with tight abstol, vntol and chgtol, to push the numerical floor far below the
+harmonics. It crawled on at steps near 1e-14 s and grew to 9 GB before it was stopped. With
+reltol 1e-7 alone, ngspice gave up at the first time point (timestep too small at the
+common-mode loop's internal node). At reltol 1e-6 with Gear integration the run takes 0.15 s
+and reads the same THD as at 1e-5, so the deck uses that, and the bench checks each result
+against a second run at twice the step instead of relying on the tolerances alone.
+
+## Model unfit for an output that folds back
+
+While choosing the planted model fault, a copy with the output stage's loads at L = 5 um (ten
+times their length) limited the output at 0.38 V differential, and beyond that the output fell
+back as the input grew. The fifth-order fit of the gain over the swing then turned over inside
+its span, and the bench stopped with an error rather than a figure. We first made the fit follow
+a smaller output limit (it now spans up to 90 % of the limit, and continues straight beyond
+it), but a transfer that folds back cannot be described by the model at all. The planted fault
+became drivers at a tenth of their width, which keeps the transfer monotonic and moves the THD.
+
+## Model THD 22 dB above the transistors'
+
+The first model placed the gain's variation over the swing after its three poles, as a static
+compression of the output. It read -89.4 dB of THD at 10 kHz at tt, while a transient of the
+transistors with the same sine, step and periods read -113.8 dB on the schematic. With the bend
+after the dominant pole, the loop corrects it only with its gain at the harmonic, about 50 dB at
+30 kHz. In the transistors the output stage sits inside its own Miller loop, which keeps it
+linear at 10 kHz, and what is left of the DC bend is corrected with the full DC loop gain. The
+bend is now subtracted ahead of the dominant pole, and the model reads -112.8 dB at tt against
+-111.3 dB for the extracted transistors. The model bench now runs that transistor transient at
+every corner and prints it beside the model's figure.

@@ -1,0 +1,160 @@
+# kasadcdriver datasheet
+
+kasadcdriver is a fully differential ADC driver, a hard macro for the SKY130 microcontroller.
+It amplifies a differential input by 4 with res_high_po feedback resistors and drives 2.0 Vpp
+differential into the ADC's sampling capacitance, 2 pF per side. The output common mode is held
+at the voltage on `vocm` by a resistive-capacitive detector and an error amplifier, so the
+detector costs no headroom and its reading does not move with the swing. A power-down pin turns
+every branch off, the incoming bias current included.
+
+The amplifier is a two-stage Miller-compensated design: an NMOS-input folded cascode followed
+by a class-A NMOS common-source stage with PMOS current-source loads. The feedback network sets
+vod = outp - outn = 4 (inp - inn) with Rin = 10 kOhm and Rf = 40 kOhm, drawn as one common-centroid
+array of 10 kOhm units, so the gain holds across process and temperature.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| inp, inn | input | differential input, 0.9 V common mode, 10 kOhm per side into the summing nodes |
+| outp, outn | output | differential output, common mode at `vocm` |
+| vocm | input | output common-mode reference, 0.9 V, a MOS gate |
+| ibias | input | 10 uA bias current, sourced into the pin |
+| pd | input | power-down, high active, 1.8 V CMOS |
+| vdd | supply | 1.71 V to 1.89 V |
+| vss | supply | ground, the substrate |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply vdd | 1.71 V to 1.89 V |
+| temperature | -40 C to 85 C |
+| bias current into ibias | 10 uA, from a PMOS mirror on vdd |
+| vocm | 0.9 V |
+| input common mode | 0.9 V |
+| input source resistance | 50 Ohm per side |
+| load | 2 pF per side |
+| differential output swing | 2.0 Vpp (vod from -1.0 V to +1.0 V) |
+
+@RESULTS@
+
+## Typical curves
+
+Each plot is drawn by `doc/plots/datasheet.py` from @PLOTRUN@, at tt (1.8 V, 27 C), and
+the caption of each names its run. The transistor curves come from the extracted core with
+`bias_pd` from its schematic, and the spectrum from the behavioural model fitted at that
+corner.
+
+![Differential and common-mode loop gain and phase](plots/ds_loops.png)
+
+![1 V differential output step](plots/ds_step.png)
+
+![Wake-up from power-down](plots/ds_wake.png)
+
+![DC transfer and deviation from the best-fit line](plots/ds_dc.png)
+
+![Differential output noise density](plots/ds_noise.png)
+
+![Model output spectrum at 10 kHz, 2.0 Vpp differential](plots/ds_model_spectrum.png)
+
+![fda_core layout](plots/ds_layout.png)
+
+## Connecting the macro
+
+**ibias.** Source 10 uA into the pin from a PMOS mirror on the same vdd. The pin is the gate and
+drain of an NMOS diode behind a series switch and sits near @VBIAS@ V at typical, so the
+mirror needs that much compliance. In power-down the switch opens, the pin draws no current and
+the mirror's output rises toward vdd. Every bias inside the macro scales with this current, so
+its accuracy sets the supply current and the bandwidth.
+
+**vocm.** Drive it from a quiet 0.9 V reference. It is the gate of one transistor of the error
+amplifier's input pair and draws no DC current. The output common mode follows vocm with unity
+gain up to a few MHz, so noise on vocm appears on both outputs alike and cancels in the
+differential signal.
+
+**pd.** Drive it from a 1.8 V CMOS output and never leave it floating. High powers the macro
+down. Two inverters inside the macro make the internal switch drives, so the pin is one small
+gate.
+
+**Inputs.** The source sees 10 kOhm per side to the summing nodes, which sit at the input
+common mode. An input common mode other than vocm drives a common-mode current of
+(vicm - vocm) / 50 kOhm through each Rin and Rf pair, and moves the summing nodes by a fifth of
+the difference, so keep the input common mode near 0.9 V.
+
+## Power-down and wake-up
+
+With pd high the bias switch opens the ibias input, the bias lines are clamped off, the input
+pair's tail and the output stage's driver gates are pulled to vss, and the output stage's load
+gates are pulled to vdd. Every branch is then off, and the supply current falls to the leakage
+given in the table.
+
+The outputs are then high impedance. Each is pulled toward its input through Rf and Rin
+(50 kOhm), and the two are joined through the detector's R1 + R2 (900 kOhm). At typical, each
+output looks like @ZPD@ kOhm to the input common mode. An ADC that samples while the driver is
+powered down therefore sees the inputs divided down, not a driven signal.
+
+When pd falls, the bias current returns, the mirrors and the error amplifier come up, the
+common-mode loop brings both outputs to vocm, and the differential loop settles. The wake row
+measures the whole sequence, from the pd edge to the output within 1 mV of its final value with
+a 0.25 V differential input applied. Allow the worst figure of that row before sampling.
+
+## Behavioural model
+
+`model/kasadcdriver.va` is a Verilog-A model of the macro at its pins, compiled with OpenVAF
+(`make model`, into `build/model/kasadcdriver.osdi`) for ngspice. It holds:
+
+- the input and feedback resistors, drawn as in the macro, and the detector's R1 + R2 between
+  the outputs;
+- the open-loop gain A(s) = a0 (1 + s tz) / ((1 + s t1)(1 + s t2)(1 + s t3)), acting on the
+  summing-node difference less an offset vos;
+- the gain's variation over the swing, which at DC reads a0 (vd - vos) = v + k2 v^2 + k3 v^3 +
+  k4 v^4 + k5 v^5 within the fitted span vfit and continues straight beyond it, and a soft
+  output limit at vlim. The bend is subtracted ahead of the dominant pole, because the output
+  stage sits inside its own Miller loop and stays linear well above 10 kHz;
+- the common-mode loop as its closed-loop response from vocm to the output common mode,
+  kcm (1 + s tcz) / (1 + s tcp) / (1 + s tc0 / qcm + (s tc0)^2) / (1 + s tc3), plus an offset;
+- the supply current in operation and in power-down, and the ibias pin as a resistance to a
+  fixed voltage;
+- power-down through a smooth function of pd against half the supply, because OpenVAF has no
+  `transition`.
+
+The model bench (`benches/model.py`, the command bench `model` of `signoff/kasadcdriver.toml`)
+fits every parameter at each corner from transistor runs on the configured netlist, which is
+the extracted core:
+
+| parameters | transistor run |
+|---|---|
+| rin | closed-loop AC at 10 Hz: input current against the drop across Rin |
+| rf | closed-loop gain and loop gain at 10 Hz |
+| rdet | power-down output impedance at 10 Hz, less the feedback path |
+| a0, t1, t2, t3, tz | differential loop gain from Tian probes at the outputs, 10 Hz to 300 MHz, over the model's own feedback factor |
+| vos, k2 to k5, vfit, vlim | closed-loop DC sweep to +-0.6 V input: summing-node voltage against output |
+| kcm, tcz, tcp, tc0, qcm, tc3, vcm0 | closed-loop AC from vocm to the output common mode, 10 Hz to 50 MHz |
+| idd, ipd | supply transient, pd asserted then released |
+| vbias, rbias | ibias pin voltage and small-signal resistance at 10 uA |
+
+The bench then runs the model. It measures the closed-loop -3 dB bandwidth against the
+transistors' own, and the THD of a 10 kHz sine at 1.0 V peak differential, over five whole
+periods after two periods of settling, 2000 points a period, with harmonics 2 to 9. The THD is
+taken only where it stands at least 20 dB above the spectrum's numerical floor and moves by
+less than 0.5 dB when the time step is doubled. The same sine is then run on the transistors,
+and their THD is printed beside the model's, although no row judges it. The parameters of each
+run are written to `model_parameters.spice` in its run folder, and the model's spectrum to
+`model_spectrum.txt`.
+
+The model is fitted with 2 pF and 50 Ohm at the pins, so it does not follow another load or
+source. It has no noise, mismatch, slew limit or wake-up delay, and its output stays at the
+model's output limit rather than at the rails.
+
+## Physical data
+
+| parameter | value |
+|---|---|
+| fda_core outline | 266 um x 131 um (34846 um^2) |
+| layers used | up to metal4 (MIM capacitors on metal3) |
+| bias_pd | not drawn; simulated from its schematic |
+
+The drawn core holds the amplifier, the detector and the feedback resistors. `bias_pd` (the
+bias distribution and the two pd inverters) is not drawn yet, so the hard macro's outline will
+grow by that block.
