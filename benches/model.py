@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import bandwidth, fit, spectrum  # noqa: E402
-from measure.common import MeasureError, main, read_columns, read_operating_point  # noqa: E402
+from measure.common import MeasureError, main, read_columns, read_operating_point, read_table  # noqa: E402
 
 TEMPLATES = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "kasadcdriver.osdi"
@@ -58,14 +58,9 @@ def simulate(template, folder, values, deck_name=None):
 
 def read_supply(path):
     """The power-down and active currents of the vdd source, as ngspice signs them."""
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    try:
-        currents = np.loadtxt(path, ndmin=1)
-    except ValueError as error:
-        raise MeasureError(f"{path} does not hold two numbers: {error}") from None
-    if currents.shape != (2,) or not np.all(np.isfinite(currents)):
-        raise MeasureError(f"{path} does not hold two finite currents")
+    currents = read_table(path, ndmin=1)
+    if currents.shape != (2,):
+        raise MeasureError(f"{path} does not hold two currents")
     return currents
 
 

@@ -18,6 +18,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # figures that the benches print beside their rows
 OTHERS = [
+    ("model", "thd_transistor_db", "THD at 10 kHz, 2.0 Vpp differential, transistors", "dB"),
     ("model", "bw_transistor_mhz", "closed-loop -3 dB bandwidth, transistors", "MHz"),
     ("model", "bw_model_mhz", "closed-loop -3 dB bandwidth, model", "MHz"),
     ("model", "loop_10k_db", "differential loop gain at 10 kHz", "dB"),
@@ -54,12 +55,17 @@ def signoff_table(path):
 
 
 def typical(records):
-    """The value at tt, or the median of the tt samples where the row draws mismatch."""
-    plain = [float(record["value"]) for record in records if record["where"] == "tt"]
+    """The value at tt: plain, at a condition, the median of its samples, or its 3-sigma bounds."""
+    at_tt = [record for record in records if record["where"] == "tt" or record["where"].startswith(("tt ", "tt,"))]
+    plain = [record for record in at_tt if not re.search(r"sample \d", record["where"])]
+    if len(plain) == 1:
+        condition = plain[0]["where"][2:].strip(" ,")
+        return f"{float(plain[0]['value']):.4g}" + (f" ({condition})" if condition else "")
     if plain:
-        return f"{plain[0]:.4g}"
-    sampled = [float(record["value"]) for record in records if record["where"].startswith("tt sample")]
-    if sampled:
+        bounds = sorted(float(record["value"]) for record in plain)
+        return f"{bounds[0]:.4g} to {bounds[-1]:.4g} ({plain[0]['where'][2:].strip(' ,')})"
+    if at_tt:
+        sampled = [float(record["value"]) for record in at_tt]
         return f"{statistics.median(sampled):.4g} (median of {len(sampled)} samples)"
     return "not run at tt"
 

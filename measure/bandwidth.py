@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from .common import MeasureError, main, read_columns
+from .common import MeasureError, main, paired, read_columns
 
 HALF_POWER_DB = 20 * np.log10(np.sqrt(2))
 
@@ -15,14 +15,7 @@ def minus_3db_hz(frequency, magnitude):
     The crossing is interpolated linearly in log frequency and dB between the last point above
     and the first point at or below that level.
     """
-    frequency = np.asarray(frequency, float)
-    magnitude = np.asarray(magnitude, float)
-    if frequency.ndim != 1 or frequency.shape != magnitude.shape:
-        raise MeasureError("frequency and magnitude are not two vectors of the same length")
-    if frequency.size < 2:
-        raise MeasureError(f"{frequency.size} points are too few")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
-        raise MeasureError("the sweep holds a value that is not a number")
+    frequency, magnitude = paired(frequency, magnitude, 2, "sweep")
     if frequency.min() <= 0 or magnitude.min() <= 0:
         raise MeasureError("the sweep holds a frequency or magnitude that is not positive")
     if np.diff(frequency).min() <= 0:

@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .common import MeasureError, main, read_columns
+from .common import MeasureError, main, paired, read_columns
 
 GRID_TOLERANCE = 1e-3
 PERIOD_TOLERANCE = 1e-6
@@ -27,14 +27,7 @@ def last_periods(time, signal, fundamental_hz, periods, count=1):
     PERIOD_TOLERANCE relative. Times are also allowed half a unit in their ninth digit, because
     wrdata prints nine significant digits unless numdgt is raised.
     """
-    time = np.asarray(time, float)
-    signal = np.asarray(signal, float)
-    if time.ndim != 1 or time.shape != signal.shape:
-        raise MeasureError("time and signal are not two vectors of the same length")
-    if time.size < 4:
-        raise MeasureError(f"{time.size} samples are too few")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("the record holds a value that is not a number")
+    time, signal = paired(time, signal, 4, "record")
     if not (np.isfinite(fundamental_hz) and fundamental_hz > 0):
         raise MeasureError(f"the fundamental {fundamental_hz} Hz is not a positive frequency")
     if not (np.isfinite(periods) and periods >= 1 and periods == int(periods)):

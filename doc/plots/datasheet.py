@@ -26,6 +26,7 @@ SIZE_IN = (6.4, 4.0)
 DPI = 100
 MODEL_TOP_HZ = 100e3
 MODEL_STEMS = 64
+MODEL_LOWEST_DBC = -160
 GDS = ROOT / "build" / "gds" / "fda_core.gds"
 LAYOUT_SCRIPT = ROOT / "doc" / "plots" / "layout.py"
 
@@ -39,15 +40,16 @@ plt.rcParams.update({
 
 
 class Run:
-    def __init__(self, folder, corner):
+    def __init__(self, folder, corner, label=None):
         self.folder = folder
         self.corner = corner
+        self.label = label
 
     def file(self, bench, name):
         return self.folder / "spec" / bench / self.corner / name
 
     def caption(self):
-        return f"{self.corner} corner, simulated in {shown(self.folder)}"
+        return f"{self.corner} corner, {self.label or 'simulated in ' + shown(self.folder)}"
 
 
 def shown(path):
@@ -266,9 +268,12 @@ def draw_model(run, out):
     freq, level = freq[kept], level[kept]
 
     figure, axes = new_figure()
-    floor = 10 * np.floor(level.min() / 10) - 10
+    # bins between the harmonics hold only the numerical floor, far below anything of interest
+    floor = max(10 * np.floor(level.min() / 10) - 10, MODEL_LOWEST_DBC)
+    level = np.maximum(level, floor)
     if len(freq) <= MODEL_STEMS:
-        axes.stem(freq / 1e3, level, bottom=floor, basefmt=" ")
+        above = level > floor
+        axes.stem(freq[above] / 1e3, level[above], bottom=floor, basefmt=" ")
     else:
         axes.plot(freq / 1e3, level, linewidth=1)
     axes.set_ylim(floor, max(10.0, level.max() + 10))
@@ -318,13 +323,14 @@ def main():
     parser.add_argument("--corner", default="tt", help="run folder under spec/BENCH/ (default tt)")
     parser.add_argument("--only", nargs="+", choices=PLOTS, metavar="PLOT",
                         help=f"draw only these: {', '.join(PLOTS)}")
+    parser.add_argument("--label", help="the run named in each caption (default: its folder)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots", help="folder for the PNGs (default doc/plots)")
     args = parser.parse_args()
 
     if not (args.output / "spec").is_dir():
         print(f"error: {args.output} has no spec folder, so it is not a signoff output folder", file=sys.stderr)
         sys.exit(1)
-    run = Run(args.output, args.corner)
+    run = Run(args.output, args.corner, args.label)
 
     failed = []
     for name in args.only or PLOTS:
