@@ -59,7 +59,7 @@ layout-png: gds
 
 # every bench on the schematic at the locked corners, beside the extracted figures in doc/extracted.md
 schematic:
-	signoff sim $(CONFIG) func dc step wake startup supply dm_loop cm_loop det noise --corner $(CORNERS) --schematic
+	signoff sim $(CONFIG) func dc step wake startup supply dm_loop cm_loop det noise model --corner $(CORNERS) --schematic
 
 # 200 fixed-seed mismatch samples, recorded in doc/mismatch.md
 mismatch:

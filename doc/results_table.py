@@ -12,7 +12,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = [ROOT / "signoff/kasadcdriver.limits.toml", ROOT / "signoff/kasadcdriver.toml"]
-MODEL_ROWS = {"thd", "thd_stretch", "model_bw"}
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -27,6 +26,13 @@ OTHERS = [
     ("dm_loop", "ugf_mhz", "differential loop crossover", "MHz"),
     ("cm_loop", "ugf_mhz", "common-mode loop crossover", "MHz"),
 ]
+
+
+def netlists():
+    """Which cells the configuration simulates from their layout and which from their schematic."""
+    config = tomllib.loads(CONFIGS[-1].read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    return ", ".join(f"{name} {'extracted' if name in drawn else 'schematic'}" for name in config["library"]["cells"])
 
 
 def rows_of_configs():
@@ -83,17 +89,19 @@ def main():
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append(record)
 
-    print("| row | limit | typical (tt) | worst | at | unit | from |")
+    print(f"Simulated netlists: {netlists()}; the model's rows from the model fitted to them.")
+    print()
+    print("| row | what | limit | typical (tt) | worst | at | unit |")
     print("|---|---|---|---|---|---|---|")
     for row in rows_of_configs():
         name = row["name"]
-        about = row["about"] + (", stretch" if row.get("stretch") and "stretch" not in row["about"] else "")
-        summary = table.get(row["about"]) or table.get(about)
+        stretched = row["about"] + (", stretch" if row.get("stretch") and "stretch" not in row["about"] else "")
+        summary = table.get(row["about"]) or table.get(stretched)
         if summary is None or name not in values:
             sys.exit(f"error: row {name} is not in {spec}")
-        source = "model, fitted to the transistors" if name in MODEL_ROWS else "transistors"
-        print(f"| {name} | {summary['Limit']} | {typical(values[name])} | {summary['Worst']} | {summary['Where']} "
-              f"| {summary['Unit']} | {source} |")
+        about = row["about"].replace("|", "\\|")
+        print(f"| {name} | {about} | {summary['Limit']} | {typical(values[name])} "
+              f"| {summary['Worst']} | {summary['Where']} | {summary['Unit']} |")
     print()
     others(spec)
 

@@ -42,44 +42,45 @@ integrator alone, near the differential loop.
 
 ## Results
 
-The table is taken from `build/signoff/kasadcdriver/spec/table.md` of the CI run
-(`bash .ci/run` in a fresh clone, empty HOME) of commit b175716 on 2026-12-25. That run made
+The table comes from the CI run (`bash .ci/run` in a fresh clone, empty HOME) of commit 831f597
+on 2026-12-25, printed from its output folder by `doc/results_table.py`. That run made
 `signoff run` on both configurations, with every bench of `signoff/kasadcdriver.toml` at the
 four locked corners (tt, ss_cold, ss_hot, ff_hot) and 20 fixed-seed mismatch samples where the
-rows ask for them, and took 169 s on 8 cores. Every figure comes from the extracted layout of
-`fda_core` (capacitance only) with `bias_pd` from its schematic. signoff reports the rows as
-"met on the schematic" because `bias_pd` has no layout.
+rows ask for them, and took 271 s on 8 cores. The transistor figures come from the extracted
+layout of `fda_core` (capacitance only) with `bias_pd` from its schematic, and the model's rows
+from the Verilog-A model fitted to that netlist at each corner. signoff reports the rows as "met
+on the schematic" because `bias_pd` has no layout. `doc/datasheet.md` carries the same table,
+with the figures the benches print beside their rows.
 
-| row | limit | worst value | corner | source |
-|---|---|---|---|---|
-| function_tt | at most 1 % | 0.0093 % | tt | core extracted, bias_pd schematic |
-| function | at most 1 % | 0.0128 % | ff_hot | core extracted, bias_pd schematic |
-| linearity | at most 2 mV | 0.0054 mV | ff_hot | core extracted, bias_pd schematic |
-| cm_error | at most 20 mV | 5.43 mV | ff_hot, sample 12 | core extracted, bias_pd schematic |
-| gain_error (stretch) | no limit | 0.018 % | tt | core extracted, bias_pd schematic |
-| step_settle | at most 500 ns | 98.5 ns | ss_hot | core extracted, bias_pd schematic |
-| wake_settle | at most 2 us | 0.83 us | ss_cold | core extracted, bias_pd schematic |
-| startup | at most 20 mV | 1.20 mV | ss_cold | core extracted, bias_pd schematic |
-| pd_current | at most 200 nA at 85 C | 44.9 nA | ff_hot | core extracted, bias_pd schematic |
-| supply_current | at most 600 uA | 445.4 uA | tt | core extracted, bias_pd schematic |
-| pm_dm | at least 55 deg | 77.8 deg | ff_hot | core extracted, bias_pd schematic |
-| pm_cm | at least 55 deg | 65.4 deg | ff_hot | core extracted, bias_pd schematic |
-| det_shelf | at least -0.5 dB | -0.19 dB | ff_hot | core extracted, bias_pd schematic |
-| det_mismatch | at most 3 mV | 1.09 mV | tt, sample 19 | core extracted, bias_pd schematic |
-| det_load (stretch) | no limit | 898.3 kOhm (3 sigma) | tt | core extracted, bias_pd schematic |
-| noise (stretch) | at most 220 uV | 152.3 uV | ss_hot | core extracted, bias_pd schematic |
-| thd | at most -70 dB | not measured, model not built | | |
-| model_bw | at most 10 % | not measured, model not built | | |
-| thd_stretch (stretch) | at most -76 dB | not measured, model not built | | |
-| linearity_ff_hot_low_supply | at most 2 mV | 0.0072 mV | ff, 85 C, 1.71 V | core extracted, bias_pd schematic |
+| row | what | limit | typical (tt) | worst | at | unit |
+|---|---|---|---|---|---|---|
+| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009292 | 0.0092918 | tt | % |
+| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009292 | 0.012818 | ff_hot | % |
+| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.00384 | 0.0053707 | ff_hot | mV |
+| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 2.132 (median of 20 samples) | 5.4264 | ff_hot sample 12 | mV |
+| gain_error | Closed-loop gain error against 4 at the macro pins, untrimmed | no limit | 0.01828 | 0.018279 | tt | % |
+| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 78.28 | 98.463 | ss_hot | ns |
+| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.6365 | 0.83018 | ss_cold | us |
+| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 0.8126 | 1.1961 | ss_cold | mV |
+| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.757 (temp=85) | 44.937 | ff_hot temp=85 | nA |
+| supply_current | Supply current, bias branch included | at most 600 | 445.4 | 445.37 | tt | uA |
+| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 78.28 | 77.787 | ff_hot | deg |
+| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 67.7 | 65.407 | ff_hot | deg |
+| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.1839 | -0.19211 | ff_hot | dB |
+| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.3121 (median of 20 samples) | 1.0894 | tt sample 19 | mV |
+| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 898.3 to 903.2 (3sigma of 20 samples) | 898.28 | tt, 3sigma of 20 samples | kOhm |
+| thd | THD at 10 kHz, 2.0 Vpp differential output (model) | at most -70 | -112.8 | -109.87 | ff_hot | dB |
+| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 0.1024 | 0.10238 | tt | % |
+| noise | Integrated output noise, 1 kHz to 1 MHz, from .noise | at most 220 | 133 | 152.27 | ss_hot | uV |
+| thd_stretch | THD at 10 kHz, 2.0 Vpp differential output (model), stretch | at most -76 | -112.8 | -109.87 | ff_hot | dB |
+| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.0071876 | ff_hot vdd=1.71 | mV |
 
 The last row is the project's own. It holds the crossing of fast, hot and low supply with low
-resistors, where the PMOS loads have their least headroom. The verdict of that run was
-SIGNOFF OPEN, with only the model's rows and parts (listed in `signoff/pending`) still open.
-In the same run `signoff/fda_core.toml` ended in SIGNOFF PASS: the drawn core is DRC clean, its
-LVS matches 63 devices and 15 ports, and its differential loop keeps 77.8 to 78.9 deg of phase
-margin at tt, ss_cold and ff_hot. `doc/extracted.md` sets every row's schematic and extracted
-figures side by side.
+resistors, where the PMOS loads have their least headroom. Both configurations ended in
+SIGNOFF PASS, and `signoff/pending` is empty. The drawn core is DRC clean, its LVS matches 63
+devices and 15 ports, and its differential loop keeps 77.8 to 78.9 deg of phase margin at tt,
+ss_cold and ff_hot. All three planted faults were caught. `doc/extracted.md` sets every row's
+schematic and extracted figures side by side.
 
 ## Layout
 
@@ -120,8 +121,9 @@ jumper, and vip and vin over stage 1's vss tap strip.
 a zero, the gain's variation over the output swing, the output limit, the common-mode loop, the
 supply current and the power-down state. The command bench `model` (`benches/model.py`) fits
 every parameter at each corner from transistor runs on the extracted core, then runs the model
-for the `thd` and `model_bw` rows. The fitting, THD and bandwidth code is in `measure/` and
-uses numpy and scipy. `doc/datasheet.md` gives the model's equations, where each parameter
+for the `thd` and `model_bw` rows. It also runs the same 10 kHz sine on the transistors, and in
+the CI run of 831f597 the two read -112.8 dB (model) and -111.3 dB (transistors) at tt. The
+fitting, THD and bandwidth code is in `measure/` and uses numpy and scipy. `doc/datasheet.md` gives the model's equations, where each parameter
 comes from, and what the model leaves out.
 
 The macro has no logic, because pd is decoded by two transistor inverters in `bias_pd`, so

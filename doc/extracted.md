@@ -8,7 +8,12 @@ wiring can be read row by row.
 The schematic figures come from one `make schematic` run on the cells and benches of commit
 b175716 (every bench at tt, ss_cold, ss_hot and ff_hot, 20 mismatch samples where a row asks,
 109 s on 8 cores). The schematic no longer carries estimated wire loads inside the core. The
-extracted figures come from the CI run of the same commit that the README names.
+extracted figures come from the CI run of the same commit. The circuit and the layout have not
+changed since, and the CI run of 831f597 that the README names gave the same extracted figures.
+The model's rows came later. Their schematic figures come from `signoff sim
+signoff/kasadcdriver.toml model --corner tt,ss_cold,ss_hot,ff_hot --schematic` on commit 831f597
+(the bench that `make schematic` now includes), and their extracted ones from that commit's CI
+run.
 
 | Row | Limit | Schematic | Corner | Extracted | Corner |
 |---|---|---|---|---|---|
@@ -29,6 +34,9 @@ extracted figures come from the CI run of the same commit that the README names.
 | det_load (stretch) | no limit | 897.3 kOhm (3 sigma) | tt | 898.3 kOhm (3 sigma) | tt |
 | noise (stretch) | at most 220 uV | 150.3 uV | ss_hot | 152.3 uV | ss_hot |
 | linearity_ff_hot_low_supply | at most 2 mV | 0.0062 mV | ff, 85 C, 1.71 V | 0.0072 mV | ff, 85 C, 1.71 V |
+| thd | at most -70 dB | -111.3 dB | ff_hot | -109.9 dB | ff_hot |
+| model_bw | at most 10 % | 0.153 % | ss_cold | 0.102 % | tt |
+| thd_stretch (stretch) | at most -76 dB | -111.3 dB | ff_hot | -109.9 dB | ff_hot |
 
 The wiring costs little. Both loops lose 1 to 2 deg of phase margin. Among the extracted
 capacitances that bear on them are 55 fF between each output and its Miller capacitor's top-
