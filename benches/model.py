@@ -23,6 +23,8 @@ FULL_SCALE = 1.0
 SETTLING_PERIODS = 2
 PERIODS = 5
 SAMPLES_PER_PERIOD = 2000
+STEP = 1 / (FREQUENCY * SAMPLES_PER_PERIOD)
+BIAS_AMPS = 10e-6
 FLOOR_MARGIN_DB = 20
 STEP_AGREEMENT_DB = 0.5
 
@@ -64,10 +66,13 @@ def read_supply(path):
     return currents
 
 
+def transistor_values(env):
+    return {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT}
+
+
 def transistor_runs(env, folder):
-    values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT}
     for template in ["transistor_ac.sp", "transistor_dc.sp", "transistor_supply.sp"]:
-        simulate(template, folder, values)
+        simulate(template, folder, transistor_values(env))
 
     common_p, common_n, bias_pin = read_operating_point(folder / "transistor_op.txt", 3)
     frequency, columns = read_columns(folder / "transistor_ac.txt", 9)
@@ -99,7 +104,7 @@ def parameters(runs):
     found["idd"] = runs["idd"]
     found["ipd"] = max(runs["ipd"], 0.0)
     found["rbias"] = runs["zbias"]
-    found["vbias"] = runs["vbias_pin"] - 10e-6 * runs["zbias"]
+    found["vbias"] = runs["vbias_pin"] - BIAS_AMPS * runs["zbias"]
     return found
 
 
@@ -114,8 +119,7 @@ def write_model_card(found, path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def sine(closed_gain):
-    step = 1 / (FREQUENCY * SAMPLES_PER_PERIOD)
+def sine(closed_gain, step=STEP):
     return {"AMPLITUDE": f"{FULL_SCALE / closed_gain:.9g}", "FREQUENCY": f"{FREQUENCY:g}",
             "STEP": f"{step:.9g}", "STOP": f"{(SETTLING_PERIODS + PERIODS) / FREQUENCY:.9g}"}
 
@@ -127,11 +131,21 @@ def model_runs(env, folder, found, closed_gain):
         raise MeasureError(f"{OSDI} is older than {SOURCE}; run make model")
     card = folder / "model_parameters.spice"
     write_model_card(found, card)
-    values = {"PARAMETERS": card, "OSDI": OSDI, "VDD": env["SIGNOFF_VDD"]} | sine(closed_gain)
+    values = {"PARAMETERS": card, "OSDI": OSDI, "VDD": env["SIGNOFF_VDD"]}
     simulate("model_ac.sp", folder, values)
-    simulate("model_tran.sp", folder, values | {"OUTPUT": "model_tran.txt"})
-    coarse = values | {"OUTPUT": "model_tran_coarse.txt", "STEP": f"{2 / (FREQUENCY * SAMPLES_PER_PERIOD):.9g}"}
+    simulate("model_tran.sp", folder, values | sine(closed_gain) | {"OUTPUT": "model_tran.txt"})
+    coarse = values | sine(closed_gain, 2 * STEP) | {"OUTPUT": "model_tran_coarse.txt"}
     simulate("model_tran.sp", folder, coarse, "model_tran_coarse.sp")
+
+
+def resolved_harmonics(path):
+    """The record and its harmonics, refused where the THD is not clear of the numerical floor."""
+    time, (vod,) = read_columns(path, 1)
+    tones = spectrum.harmonics(time, vod, FREQUENCY, PERIODS)
+    if tones.thd_db - tones.floor_dbc < FLOOR_MARGIN_DB:
+        raise MeasureError(f"{path.name}: THD {tones.thd_db:.1f} dB is within {FLOOR_MARGIN_DB} dB of the numerical "
+                           f"floor {tones.floor_dbc:.1f} dBc, so it is not resolved")
+    return time, vod, tones
 
 
 def measure():
@@ -141,31 +155,21 @@ def measure():
     found = parameters(runs)
     closed_gain = abs(runs["closed"][0])
     model_runs(env, folder, found, closed_gain)
-    transistor_values = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT}
-    simulate("transistor_tran.sp", folder, transistor_values | sine(closed_gain))
+    simulate("transistor_tran.sp", folder, transistor_values(env) | sine(closed_gain))
 
     frequency, (model_closed,) = read_columns(folder / "model_ac.txt", 1)
     bw_model = bandwidth.minus_3db_hz(frequency, model_closed)
     bw_transistor = bandwidth.minus_3db_hz(runs["frequency"], np.abs(runs["closed"]))
 
-    time, (vod,) = read_columns(folder / "model_tran.txt", 1)
-    tones = spectrum.harmonics(time, vod, FREQUENCY, PERIODS)
-    coarse_time, (coarse_vod,) = read_columns(folder / "model_tran_coarse.txt", 1)
-    coarse = spectrum.harmonics(coarse_time, coarse_vod, FREQUENCY, PERIODS)
-    if tones.thd_db - tones.floor_dbc < FLOOR_MARGIN_DB:
-        raise MeasureError(f"THD {tones.thd_db:.1f} dB is within {FLOOR_MARGIN_DB} dB of the numerical floor "
-                           f"{tones.floor_dbc:.1f} dBc, so it is not resolved")
+    time, vod, tones = resolved_harmonics(folder / "model_tran.txt")
+    _, _, coarse = resolved_harmonics(folder / "model_tran_coarse.txt")
     if abs(coarse.thd_db - tones.thd_db) > STEP_AGREEMENT_DB:
         raise MeasureError(f"THD moves from {coarse.thd_db:.2f} to {tones.thd_db:.2f} dB when the step is halved, "
                            "so it is not resolved")
     spectrum.write_spectrum(folder / "model_spectrum.txt", *spectrum.spectrum(time, vod, FREQUENCY, PERIODS))
 
     # the transistors' own THD, for the datasheet; no row judges it
-    transistor_time, (transistor_vod,) = read_columns(folder / "transistor_tran.txt", 1)
-    transistor = spectrum.harmonics(transistor_time, transistor_vod, FREQUENCY, PERIODS)
-    if transistor.thd_db - transistor.floor_dbc < FLOOR_MARGIN_DB:
-        raise MeasureError(f"the transistors' THD {transistor.thd_db:.1f} dB is within {FLOOR_MARGIN_DB} dB of "
-                           f"the numerical floor {transistor.floor_dbc:.1f} dBc, so it is not resolved")
+    _, _, transistor = resolved_harmonics(folder / "transistor_tran.txt")
 
     loop_10k = np.interp(np.log(FREQUENCY), np.log(runs["frequency"]), np.abs(runs["loop"]))
     return [

@@ -51,10 +51,10 @@ def read_operating_point(path, count):
     return table[0, 1::2]
 
 
-def paired(scale, values, least, what):
-    """Two finite vectors of one length, at least `least` long, as float arrays."""
+def paired(scale, values, least, what, kind=float):
+    """Two finite vectors of one length, at least `least` long; the values as `kind` (float or complex)."""
     scale = np.asarray(scale, float)
-    values = np.asarray(values, float)
+    values = np.asarray(values, kind)
     if scale.ndim != 1 or scale.shape != values.shape:
         raise MeasureError(f"the {what} is not two vectors of the same length")
     if scale.size < least:

@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from .common import MeasureError
+from .common import MeasureError, paired
 
 SOURCE_OHM = 50.0
 SWING_SPAN = 1.2
@@ -11,12 +11,7 @@ LIMIT_SHARE = 0.9
 
 
 def _check(frequency, response):
-    frequency = np.asarray(frequency, float)
-    response = np.asarray(response, complex)
-    if frequency.size < 10 or frequency.shape != response.shape:
-        raise MeasureError("too few or unequal points to fit a response")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
-        raise MeasureError("a response holds a value that is not a number")
+    frequency, response = paired(frequency, response, 10, "response", complex)
     if frequency.min() <= 0 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("the frequencies are not positive and rising")
     if np.any(response == 0):
@@ -24,9 +19,24 @@ def _check(frequency, response):
     return frequency, response
 
 
-def _log_residual(fitted, measured):
-    ratio = np.log(fitted / measured)
-    return np.concatenate([ratio.real, ratio.imag])
+def _fit_response(frequency, response, top_hz, shape, start, what):
+    """Least squares on the complex logarithm of a response below top_hz.
+
+    shape(x, s) gives the fitted response at s; the result is x and the worst log error.
+    """
+    frequency, response = _check(frequency, response)
+    kept = frequency <= top_hz
+    s = 2j * np.pi * frequency[kept]
+    measured = response[kept]
+
+    def residual(x):
+        ratio = np.log(shape(x, s) / measured)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    found = least_squares(residual, start(frequency[kept], measured), x_scale="jac")
+    if not found.success:
+        raise MeasureError(f"the {what} fit did not converge: {found.message}")
+    return found.x, np.abs(residual(found.x)).max()
 
 
 def open_loop(frequency, loop, beta, top_hz=3e8):
@@ -35,52 +45,39 @@ def open_loop(frequency, loop, beta, top_hz=3e8):
     The loop gain T is fitted below top_hz, and A = T / beta, so the model with its own
     feedback factor beta has the transistors' loop gain.
     """
-    frequency, loop = _check(frequency, loop)
-    kept = frequency <= top_hz
-    s = 2j * np.pi * frequency[kept]
-    measured = loop[kept]
-
-    def response(x):
+    def shape(x, s):
         t0, t1, t2, t3 = np.exp(x[:4])
         return t0 * (1 + s * x[4] * 1e-9) / ((1 + s * t1) * (1 + s * t2) * (1 + s * t3))
 
-    low = abs(measured[0])
-    dominant = frequency[kept][np.argmax(np.abs(measured) < low / np.sqrt(2))]
-    crossover = frequency[kept][np.argmax(np.abs(measured) < 1)]
-    if dominant <= frequency[0] or crossover <= frequency[0]:
-        raise MeasureError("the loop gain has no dominant pole or no crossover within the sweep")
-    start = np.array([np.log(low), -np.log(2 * np.pi * dominant), -np.log(2 * np.pi * 5 * crossover),
-                      -np.log(2 * np.pi * 20 * crossover), 0.0])
-    found = least_squares(lambda x: _log_residual(response(x), measured), start, x_scale="jac")
-    if not found.success:
-        raise MeasureError(f"the loop-gain fit did not converge: {found.message}")
-    t0, t1, t2, t3 = np.exp(found.x[:4])
-    worst = np.abs(_log_residual(response(found.x), measured)).max()
-    return {"a0": t0 / beta, "t1": t1, "t2": t2, "t3": t3, "tz": found.x[4] * 1e-9, "loop_fit_err": worst}
+    def start(kept, measured):
+        low = abs(measured[0])
+        dominant = kept[np.argmax(np.abs(measured) < low / np.sqrt(2))]
+        crossover = kept[np.argmax(np.abs(measured) < 1)]
+        if dominant <= kept[0] or crossover <= kept[0]:
+            raise MeasureError("the loop gain has no dominant pole or no crossover within the sweep")
+        return np.array([np.log(low), -np.log(2 * np.pi * dominant), -np.log(2 * np.pi * 5 * crossover),
+                         -np.log(2 * np.pi * 20 * crossover), 0.0])
+
+    x, worst = _fit_response(frequency, loop, top_hz, shape, start, "loop-gain")
+    t0, t1, t2, t3 = np.exp(x[:4])
+    return {"a0": t0 / beta, "t1": t1, "t2": t2, "t3": t3, "tz": x[4] * 1e-9, "loop_fit_err": worst}
 
 
 def common_mode(frequency, response, top_hz=5e7):
     """kcm, tcz, tcp, tc0, qcm, tc3 of the closed common-mode loop, fitted below top_hz."""
-    frequency, response = _check(frequency, response)
-    kept = frequency <= top_hz
-    s = 2j * np.pi * frequency[kept]
-    measured = response[kept]
-
-    def fitted(x):
+    def shape(x, s):
         tcz, tcp, tc0, tc3 = np.exp(x[1:5])
         quality = np.exp(x[5])
         return x[0] * (1 + s * tcz) / (1 + s * tcp) / (1 + s * tc0 / quality + (s * tc0) ** 2) / (1 + s * tc3)
 
     # The start is the shape seen at typical: a lead near 1.5 MHz and a second-order roll-off near 30 MHz.
-    start = np.array([abs(measured[0]), -np.log(2 * np.pi * 1.5e6), -np.log(2 * np.pi * 1.8e6),
-                      -np.log(2 * np.pi * 3e7), -np.log(2 * np.pi * 2e8), np.log(0.5)])
-    found = least_squares(lambda x: _log_residual(fitted(x), measured), start, x_scale="jac")
-    if not found.success:
-        raise MeasureError(f"the common-mode fit did not converge: {found.message}")
-    tcz, tcp, tc0, tc3 = np.exp(found.x[1:5])
-    worst = np.abs(_log_residual(fitted(found.x), measured)).max()
-    return {"kcm": found.x[0], "tcz": tcz, "tcp": tcp, "tc0": tc0, "qcm": np.exp(found.x[5]), "tc3": tc3,
-            "cm_fit_err": worst}
+    def start(kept, measured):
+        return np.array([abs(measured[0]), -np.log(2 * np.pi * 1.5e6), -np.log(2 * np.pi * 1.8e6),
+                         -np.log(2 * np.pi * 3e7), -np.log(2 * np.pi * 2e8), np.log(0.5)])
+
+    x, worst = _fit_response(frequency, response, top_hz, shape, start, "common-mode")
+    tcz, tcp, tc0, tc3 = np.exp(x[1:5])
+    return {"kcm": x[0], "tcz": tcz, "tcp": tcp, "tc0": tc0, "qcm": np.exp(x[5]), "tc3": tc3, "cm_fit_err": worst}
 
 
 def swing(vod, vd, span=SWING_SPAN):
