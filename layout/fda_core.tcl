@@ -82,6 +82,19 @@ proc fb_network_stub {x1 x2 y} {
     via metal1 metal2 $x2 $y
 }
 
+# Resistor strip arrays: the dummy strips at the given heights shorted to the guard ring
+# on li, so LVS drops them, and the ring tied to the vss rail along the bottom edge
+proc strip_array_edges {left right bottom width dummies half tap_pitch} {
+    foreach y $dummies {
+        rect li [expr {$left + 0.18}] [expr {$y - $half}] [expr {$left + 1.0}] [expr {$y + $half}]
+        rect li [expr {$right - 1.0}] [expr {$y - $half}] [expr {$right - 0.18}] [expr {$y + $half}]
+    }
+    pin vss metal1 0 0 $width 2.0
+    for {set x [expr {$left + 1.0}]} {$x < $right - 0.9} {set x [expr {$x + $tap_pitch}]} {
+        via li metal1 $x [expr {$bottom + 0.265}]
+    }
+}
+
 proc draw_fb_network {} {
     set width 58.25
     set height 25.6
@@ -102,17 +115,7 @@ proc draw_fb_network {} {
     set west [expr {$left + 1.9}]
     set east [expr {$right - 1.9}]
 
-    # Dummies shorted to the guard ring, so LVS drops them
-    foreach row {0 11} {
-        rect li [expr {$left + 0.18}] [expr {$y($row) - 0.5}] [expr {$left + 1.0}] [expr {$y($row) + 0.5}]
-        rect li [expr {$right - 1.0}] [expr {$y($row) - 0.5}] [expr {$right - 0.18}] [expr {$y($row) + 0.5}]
-    }
-
-    # Guard ring to the vss rail
-    pin vss metal1 0 0 $width 2.0
-    for {set x [expr {$left + 1.0}]} {$x < $right - 0.9} {set x [expr {$x + 2.0}]} {
-        via li metal1 $x [expr {$bottom + 0.265}]
-    }
+    strip_array_edges $left $right $bottom $width [list $y(0) $y(11)] 0.5 2.0
 
     # West columns: fp1, fp3 on one track and fn1, fn3 on the other
     set track_p 1.8
@@ -572,17 +575,7 @@ proc draw_cm_detector {} {
     device_at strips sky130_fd_pr__res_high_po_0p35 $left $bottom {{clockwise 90}} \
         w 0.35 l 150 nx 8 guard 1
 
-    # Dummies shorted to the guard ring, so LVS drops them
-    foreach row {0 7} {
-        rect li [expr {$left + 0.18}] [expr {$y($row) - 0.15}] [expr {$left + 1.0}] [expr {$y($row) + 0.15}]
-        rect li [expr {$right - 1.0}] [expr {$y($row) - 0.15}] [expr {$right - 0.18}] [expr {$y($row) + 0.15}]
-    }
-
-    # Guard ring to the vss rail
-    pin vss metal1 0 0 $width 2.0
-    for {set x [expr {$left + 1.0}]} {$x < $right - 0.9} {set x [expr {$x + 4.0}]} {
-        via li metal1 $x [expr {$bottom + 0.265}]
-    }
+    strip_array_edges $left $right $bottom $width [list $y(0) $y(7)] 0.15 4.0
 
     # Neighbouring ends joined at the contacts: r1b west, r2a east
     foreach {x low high} [list $west 4 5 $east 2 3] {
