@@ -113,10 +113,10 @@ fitted at that corner.
 ## Connecting the macro
 
 **ibias.** Source 10 uA into the pin from a PMOS mirror on the same vdd. The pin is the gate and
-drain of an NMOS diode behind a series switch and sits near 0.71 V at typical, so the
-mirror needs that much compliance. In power-down the switch opens, the pin draws no current and
-the mirror's output rises toward vdd. Every bias inside the macro scales with this current, so
-its accuracy sets the supply current and the bandwidth.
+drain of an NMOS diode behind a series switch and sits near 0.71 V at typical (model bench, same
+CI run, extracted core), so the mirror needs that much compliance. In power-down the switch
+opens, the pin draws no current and the mirror's output rises toward vdd. Every bias inside the
+macro scales with this current, so its accuracy sets the supply current and the bandwidth.
 
 **vocm.** Drive it from a quiet 0.9 V reference. It is the gate of one transistor of the error
 amplifier's input pair and draws no DC current. The output common mode follows vocm with unity
@@ -139,13 +139,13 @@ pair's tail and the output stage's driver gates are pulled to vss, and the outpu
 gates are pulled to vdd. Every branch is then off, and the supply current falls to the leakage
 given in the table.
 
-The outputs are then high impedance. Each is pulled toward the opposite input through Rf and
-Rin (outp toward inn, 50 kOhm with the source), and the two are joined through the detector's
-R1 + R2 (900 kOhm). At typical each output looks like 45.1 kOhm to the input common mode (the
-model bench's power-down run), so a differential input vid leaves vod = -0.9 vid on the
-outputs. The wake-up plot shows this before the release, -0.22 V for a 0.25 V input. An ADC
-that samples while the driver is powered down therefore sees an inverted, divided copy of the
-input, not a driven signal.
+The outputs are then high impedance. Each is pulled toward the opposite input through Rf and Rin
+(outp toward inn, 50 kOhm with the source), and the two are joined through the detector's R1 +
+R2 (900 kOhm). At typical each output looks like 45.1 kOhm to the input common mode (the model
+bench's power-down run in the same CI run, extracted core), so a differential input vid leaves
+vod = -0.9 vid on the outputs. The wake-up plot shows this before the release, -0.22 V for a
+0.25 V input. An ADC that samples while the driver is powered down therefore sees an inverted,
+divided copy of the input, not a driven signal.
 
 When pd falls, the bias current returns, the mirrors and the error amplifier come up, the
 common-mode loop brings both outputs to vocm, and the differential loop settles. The wake row

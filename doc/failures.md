@@ -74,21 +74,23 @@ against a second run at twice the step instead of relying on the tolerances alon
 ## Model unfit for an output that folds back
 
 While choosing the planted model fault, a copy with the output stage's loads at L = 5 um (ten
-times their length) limited the output at 0.38 V differential, and beyond that the output fell
-back as the input grew. The fifth-order fit of the gain over the swing then turned over inside
-its span, and the bench stopped with an error rather than a figure. We first made the fit follow
-a smaller output limit (it now spans up to 90 % of the limit, and continues straight beyond
-it), but a transfer that folds back cannot be described by the model at all. The planted fault
-became drivers at a tenth of their width, which keeps the transfer monotonic and moves the THD.
+times their length) limited the output at 0.38 V differential (model bench at tt on the
+schematic of that copy), and beyond that the output fell back as the input grew. The
+fifth-order fit of the gain over the swing then turned over inside its span, and the bench
+stopped with an error rather than a figure. We first made the fit follow a smaller output limit
+(it now spans up to 90 % of the limit, and continues straight beyond it), but a transfer that
+folds back cannot be described by the model at all. The planted fault became drivers at a tenth
+of their width, which keeps the transfer monotonic and moves the THD.
 
 ## Model THD 22 dB above the transistors'
 
 The first model placed the gain's variation over the swing after its three poles, as a static
-compression of the output. It read -89.4 dB of THD at 10 kHz at tt, while a transient of the
-transistors with the same sine, step and periods read -113.8 dB on the schematic. With the bend
-after the dominant pole, the loop corrects it only with its gain at the harmonic, about 50 dB at
-30 kHz. In the transistors the output stage sits inside its own Miller loop, which keeps it
-linear at 10 kHz, and what is left of the DC bend is corrected with the full DC loop gain. The
-bend is now subtracted ahead of the dominant pole, and the model reads -112.8 dB at tt against
--111.3 dB for the extracted transistors. The model bench now runs that transistor transient at
-every corner and prints it beside the model's figure.
+compression of the output. It read -89.4 dB of THD at 10 kHz at tt on the extracted core, while
+a transient of the transistors with the same sine, step and periods read -113.8 dB on the
+schematic (one-off runs at tt on the cells of 0e27b1d). With the bend after the dominant pole,
+the loop corrects it only with its gain at the harmonic, about 50 dB at 30 kHz. In the
+transistors the output stage sits inside its own Miller loop, which keeps it linear at 10 kHz,
+and what is left of the DC bend is corrected with the full DC loop gain. The bend is now
+subtracted ahead of the dominant pole, and in the CI run of 831f597 the model reads -112.8 dB
+at tt against -111.3 dB for the extracted transistors. The model bench now runs that transistor
+transient at every corner and prints it beside the model's figure.
