@@ -5,6 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 PYTHON ?= python3
 
+# The main job: every view built from source, then the driver at typical (function, DC
+# transfer and step settling) on the extracted layout.
+all: gds model
+	signoff sim $(CONFIG) func dc step --corner tt --samples 0
+
 # the Verilog-A model, compiled for ngspice
 model: build/model/kasadcdriver.osdi
 
@@ -14,16 +19,12 @@ build/model/kasadcdriver.osdi: model/kasadcdriver.va
 
 .PHONY: all gds model test pytest signoff oneoff r6-source crossings schematic mismatch layout-png plots clean
 
-# the driver at typical: function, DC transfer and step settling
-all:
-	signoff sim $(CONFIG) func dc step --corner tt --samples 0
-
 # The script runs in an empty folder: Magic reads a stale .mag in place of drawing it.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 gds:
 	rm -rf build/gds
 	mkdir -p build/gds
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fda_core.tcl < /dev/null > magic.log 2>&1 \
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kasadcdriver.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	test -s build/gds/fda_core.gds || { tail -20 build/gds/magic.log; exit 1; }
 
@@ -44,7 +45,7 @@ signoff:
 oneoff: r6-source
 	signoff sim benches/oneoff.toml r1_imbalance r2_low_start --corner $(CORNERS)
 
-r6-source:
+r6-source: gds
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --at rsrc=0.001
 
@@ -62,7 +63,7 @@ schematic:
 	signoff sim $(CONFIG) func dc step wake startup supply dm_loop cm_loop det noise model --corner $(CORNERS) --schematic
 
 # 200 fixed-seed mismatch samples, recorded in doc/mismatch.md
-mismatch:
+mismatch: gds
 	signoff sim $(CONFIG) dc det --corner tt,ss_cold --samples 200
 	$(PYTHON) -m measure.spread build/signoff/kasadcdriver.sim.dc+det/spec/values.csv cm_error det_mismatch
 

@@ -1,4 +1,4 @@
-# fda_core: drawn amplifier core, written as fda_core.gds into the current folder
+# kasadcdriver: drawn cells, each written as CELL.gds into the current folder
 
 # drawing helpers
 
