@@ -7,8 +7,10 @@ PYTHON ?= python3
 
 # The main job: every view built from source, then the driver at typical (function, DC
 # transfer and step settling) on the extracted layout.
-all: gds model
+all: views model
 	signoff sim $(CONFIG) func dc step --corner tt --samples 0
+
+views: gds lef integration
 
 # the Verilog-A model, compiled for ngspice
 model: build/model/kasadcdriver.osdi
@@ -17,18 +19,50 @@ build/model/kasadcdriver.osdi: model/kasadcdriver.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-.PHONY: all gds model test pytest signoff oneoff r6-source crossings schematic mismatch layout-png plots clean
+.PHONY: all views gds lef integration antenna model test pytest signoff oneoff r6-source crossings schematic mismatch layout-png plots clean
 
 # The script runs in an empty folder: Magic reads a stale .mag in place of drawing it.
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := fda_core bias_pd kasadcdriver
 gds:
 	rm -rf build/gds
 	mkdir -p build/gds
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kasadcdriver.tcl < /dev/null > magic.log 2>&1 \
+	cd build/gds && $(MAGIC) ../../layout/kasadcdriver.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
-	test -s build/gds/fda_core.gds || { tail -20 build/gds/magic.log; exit 1; }
+	for cell in $(DRAWN); do \
+		test -s build/gds/$$cell.gds || { tail -20 build/gds/magic.log; echo "error: no $$cell.gds"; exit 1; }; \
+	done
 
-test: pytest gds model signoff
+# the macro's LEF abstract
+lef: gds
+	rm -rf build/lef
+	mkdir -p build/lef
+	cd build/lef && $(MAGIC) ../../layout/lef.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s build/lef/kasadcdriver.lef || { tail -20 build/lef/magic.log; exit 1; }
+
+# The macro in a digital flow: Yosys takes the Verilog view as a blackbox inside a
+# wrapper, and OpenROAD links that netlist to the LEF and places the macro.
+integration: lef
+	rm -rf build/integration
+	mkdir -p build/integration
+	yosys -q -l build/integration/yosys.log -p "read_verilog cells/kasadcdriver.v; \
+		read_verilog tests/cases/kasadcdriver_wrapper.v; hierarchy -check -top kasadcdriver_wrapper; \
+		write_verilog -noattr build/integration/kasadcdriver_wrapper.v"
+	openroad -exit -no_init layout/openroad_read.tcl > build/integration/openroad.log 2>&1 \
+		|| { cat build/integration/openroad.log; exit 1; }
+	! grep -E "^\[ERROR" build/integration/openroad.log
+	grep -E "^\[WARNING|^pin |^macro " build/integration/openroad.log
+
+# Magic's antenna check on the whole macro, which signoff does not run
+antenna: gds
+	rm -rf build/antenna
+	mkdir -p build/antenna
+	cd build/antenna && $(MAGIC) ../../layout/antenna.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	grep -q "antennacheck finished" build/antenna/magic.log || { tail -20 build/antenna/magic.log; exit 1; }
+	! grep -A3 "Antenna violation" build/antenna/magic.log
+	@echo "antenna check: no violation"
+
+test: pytest views antenna model signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -56,7 +90,7 @@ crossings:
 
 # the layout plot in the README, drawn from the GDS by KLayout
 layout-png: gds
-	$(PYTHON_EXE) doc/plots/layout.py build/gds/fda_core.gds doc/plots/fda_core_layout.png
+	$(PYTHON_EXE) doc/plots/layout.py build/gds/kasadcdriver.gds doc/plots/kasadcdriver_layout.png
 
 # every bench on the schematic at the locked corners, beside the extracted figures in doc/extracted.md
 schematic:

@@ -941,13 +941,237 @@ proc draw_fda_core {} {
     vwire metal4 166.85 11.18 3.0 1.0
 }
 
-# Each block is drawn into its own cell, then placed and wired in the top cell.
-foreach block {fb_network fc_stage1 cs_stage2 cm_detector cm_erramp} {
+# kasadcdriver top level: core, bias block, supply ring and shield
+
+# A port label of a drawn cell: its rectangle in um and its layer
+proc port_of {cell name} {
+    load $cell
+    select top cell
+    select clear
+    findlabel $name
+    set scale [cif scale out]
+    set rect [lmap value [box values] {expr {$value * $scale}}]
+    select area
+    set layer [lindex [lindex [what -list] 1] 0 1]
+    select clear
+    return [list {*}$rect $layer]
+}
+
+proc outline_of {cell} {
+    load $cell
+    select top cell
+    set scale [cif scale out]
+    set rect [lmap value [box values] {expr {$value * $scale}}]
+    select clear
+    return $rect
+}
+
+# via from a pin's own layer to metal3, for the wiring between cells
+proc to_metal3 {layer x y} {
+    if {$layer ne "metal3"} {
+        via $layer metal3 $x $y
+    }
+}
+
+set ring_width 3.0
+set ring_gap 1.6
+set ring_inner [expr {2 * $ring_width + $ring_gap}]
+set channel_pitch 1.2
+
+# A via4 row along a met4 strap that ends on a met5 ring side
+proc via4_row {x1 x2 y} {
+    for {set x [expr {$x1 + 1.0}]} {$x <= $x2 - 1.0} {set x [expr {$x + 2.0}]} {
+        via metal4 metal5 $x $y
+    }
+}
+
+proc draw_kasadcdriver {} {
+    global ring_width ring_gap ring_inner channel_pitch
+
+    # pins and outlines of the two cells
+    set core [outline_of fda_core]
+    set bias [outline_of bias_pd]
+    foreach name {inp inn aop aon outp outn vocm vbn vcn vbp vcp pd pdb vdd vss} {
+        set core_pin($name) [port_of fda_core $name]
+    }
+    foreach name {ibias pd vbn vcn vbp vcp pdo pdbo vdd vss} {
+        set bias_pin($name) [port_of bias_pd $name]
+    }
+    load kasadcdriver
+
+    # Floorplan, bottom to top: ring, bias block, bias channel, core, ring.
+    # The bias block sits under the middle of the core's bias pins.
+    set links {vbn vbn vcn vcn vbp vbp vcp vcp pdo pd pdbo pdb}
+    set channel [expr {(([llength $links] / 2) + 1) * $channel_pitch + 1.0}]
+    set margin 2.0
+    set bias_width [expr {[lindex $bias 2] - [lindex $bias 0]}]
+    set bias_height [expr {[lindex $bias 3] - [lindex $bias 1]}]
+    set core_width [expr {[lindex $core 2] - [lindex $core 0]}]
+    set core_height [expr {[lindex $core 3] - [lindex $core 1]}]
+    set core_x [expr {$ring_inner + $margin}]
+    set core_y [expr {$ring_inner + $margin + $bias_height + $channel}]
+    set strap_room 4.0
+    set width [expr {$core_x + $core_width + $strap_room + $ring_inner}]
+    set height [expr {$core_y + $core_height + $margin + $ring_inner}]
+    set dx [expr {$core_x - [lindex $core 0]}]
+    set dy [expr {$core_y - [lindex $core 1]}]
+
+    set pin_low 1e9
+    set pin_high -1e9
+    foreach {from to} $links {
+        set x [expr {([lindex $core_pin($to) 0] + [lindex $core_pin($to) 2]) / 2.0 + $dx}]
+        set pin_low [expr {min($pin_low, $x)}]
+        set pin_high [expr {max($pin_high, $x)}]
+    }
+    set bias_x [expr {($pin_low + $pin_high) / 2.0 - $bias_width / 2.0}]
+    set bias_y [expr {$ring_inner + $margin}]
+    set bx [expr {$bias_x - [lindex $bias 0]}]
+    set by [expr {$bias_y - [lindex $bias 1]}]
+
+    place fda_core $core_x $core_y
+    place bias_pd $bias_x $bias_y
+
+    # Supply ring: vdd outside, vss inside, sides on metal4 and top and
+    # bottom on metal5, joined by via4 at the corners. The vss ring's
+    # metal5 fills the whole inside as a shield over the core.
+    set outer [list 0 0 $width $height]
+    set inner [list [expr {$ring_width + $ring_gap}] [expr {$ring_width + $ring_gap}] \
+        [expr {$width - $ring_width - $ring_gap}] [expr {$height - $ring_width - $ring_gap}]]
+    foreach {net box} [list vdd $outer vss $inner] {
+        lassign $box x1 y1 x2 y2
+        rect metal4 $x1 $y1 [expr {$x1 + $ring_width}] $y2
+        rect metal4 [expr {$x2 - $ring_width}] $y1 $x2 $y2
+        if {$net eq "vdd"} {
+            rect metal5 $x1 $y1 $x2 [expr {$y1 + $ring_width}]
+            rect metal5 $x1 [expr {$y2 - $ring_width}] $x2 $y2
+        } else {
+            rect metal5 $x1 $y1 $x2 $y2
+        }
+        foreach x [list [expr {$x1 + $ring_width / 2.0}] [expr {$x2 - $ring_width / 2.0}]] {
+            for {set y [expr {$y1 + $ring_width / 2.0}]} {$y < $y2} {set y [expr {$y + ($net eq "vdd" ? $y2 - $y1 - $ring_width : 4.0)}]} {
+                via metal4 metal5 $x $y
+            }
+        }
+    }
+
+    # core supplies: vss into the shield, vdd through it to the outer ring
+    foreach net {vss vdd} {
+        lassign $core_pin($net) x1 y1 x2 y2 layer
+        set x1 [expr {$x1 + $dx}]
+        set x2 [expr {$x2 + $dx}]
+        set top [expr {$core_y + $core_height}]
+        if {$net eq "vss"} {
+            set end [expr {$height - $ring_width - $ring_gap - $ring_width / 2.0}]
+        } else {
+            set end [expr {$height - $ring_width / 2.0}]
+        }
+        rect metal4 $x1 [expr {$top - 1.0}] $x2 [expr {$end + 0.8}]
+        via4_row $x1 $x2 $end
+    }
+
+    # bias block supplies out to the ring's metal4 sides
+    foreach net {vdd vss} {
+        lassign $bias_pin($net) x1 y1 x2 y2 layer
+        set y [expr {($y1 + $y2) / 2.0 + $by}]
+        set half [expr {($y2 - $y1) / 2.0}]
+        if {$net eq "vdd"} {
+            set ring_x [expr {$ring_width / 2.0}]
+        } else {
+            set ring_x [expr {$ring_width + $ring_gap + $ring_width / 2.0}]
+        }
+        rect $layer [expr {$ring_x - 0.8}] [expr {$y - $half}] [expr {$x1 + $bx + 0.5}] [expr {$y + $half}]
+        via $layer metal4 $ring_x $y
+    }
+
+    # bias lines across the channel, one metal2 track each
+    set track [expr {$bias_y + $bias_height + $channel_pitch}]
+    foreach {from to} $links {
+        lassign $bias_pin($from) x1 y1 x2 y2 layer_from
+        set x_from [expr {($x1 + $x2) / 2.0 + $bx}]
+        set y_from [expr {$y2 + $by}]
+        lassign $core_pin($to) x1 y1 x2 y2 layer_to
+        set x_to [expr {($x1 + $x2) / 2.0 + $dx}]
+        set y_to [expr {$y1 + $dy}]
+        to_metal3 $layer_from $x_from [expr {$y_from - 0.35}]
+        to_metal3 $layer_to $x_to [expr {$y_to + 0.35}]
+        vwire metal3 $x_from [expr {$y_from - 0.35}] $track 0.4
+        vwire metal3 $x_to $track [expr {$y_to + 0.35}] 0.4
+        via metal2 metal3 $x_from $track
+        via metal2 metal3 $x_to $track
+        hwire metal2 $x_from $x_to $track 0.5
+        set track [expr {$track + $channel_pitch}]
+    }
+
+    # Edge pins, in the order of the schematic's ports. Each runs straight
+    # out from its cell's pin on the same layer and width.
+    set right_edge $width
+    foreach name {inp inn} {
+        lassign $core_pin($name) x1 y1 x2 y2 layer
+        rect $layer 0 [expr {$y1 + $dy}] [expr {$x1 + $dx + 0.5}] [expr {$y2 + $dy}]
+        pin $name $layer 0 [expr {$y1 + $dy}] 1.0 [expr {$y2 + $dy}]
+    }
+
+    # aop and aon join outp and outn by equal straps on the core's right edge
+    foreach {driven loaded} {aop outp aon outn} {
+        lassign $core_pin($driven) ax1 ay1 ax2 ay2 alayer
+        lassign $core_pin($loaded) x1 y1 x2 y2 layer
+        set edge [expr {$core_x + $core_width}]
+        set strap_x [expr {$edge + 1.5}]
+        rect $alayer [expr {$ax2 + $dx - 0.5}] [expr {$ay1 + $dy}] [expr {$strap_x + 0.5}] [expr {$ay2 + $dy}]
+        rect $layer [expr {$x2 + $dx - 0.5}] [expr {$y1 + $dy}] $right_edge [expr {$y2 + $dy}]
+        set ya [expr {($ay1 + $ay2) / 2.0 + $dy}]
+        set yb [expr {($y1 + $y2) / 2.0 + $dy}]
+        if {$alayer ne "metal3"} { via $alayer metal3 $strap_x $ya }
+        if {$layer ne "metal3"} { via $layer metal3 $strap_x $yb }
+        vwire metal3 $strap_x $ya $yb 1.0
+        pin $loaded $layer [expr {$right_edge - 1.0}] [expr {$y1 + $dy}] $right_edge [expr {$y2 + $dy}]
+    }
+
+    # vocm straight down past the bias block, or round its right side
+    lassign $core_pin(vocm) x1 y1 x2 y2 layer
+    set x [expr {($x1 + $x2) / 2.0 + $dx}]
+    set half [expr {max(0.5, ($x2 - $x1) / 2.0)}]
+    if {$x + $half > $bias_x - 1.0 && $x - $half < $bias_x + $bias_width + 1.0} {
+        set jog [expr {$bias_x + $bias_width + 2.0}]
+        to_metal3 $layer $x [expr {$y1 + $dy + 0.35}]
+        vwire metal3 $x [expr {$y1 + $dy + 0.35}] $track 0.4
+        via metal2 metal3 $x $track
+        hwire metal2 $x $jog $track 0.5
+        via metal2 metal3 $jog $track
+        vwire metal3 $jog 0 $track 1.0
+        pin vocm metal3 [expr {$jog - 0.5}] 0 [expr {$jog + 0.5}] 1.0
+    } else {
+        rect $layer [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$y1 + $dy + 0.5}]
+        pin vocm $layer [expr {$x - $half}] 0 [expr {$x + $half}] 1.0
+    }
+
+    foreach name {ibias pd} {
+        lassign $bias_pin($name) x1 y1 x2 y2 layer
+        rect $layer [expr {$x1 + $bx}] 0 [expr {$x2 + $bx}] [expr {$y1 + $by + 0.5}]
+        pin $name $layer [expr {$x1 + $bx}] 0 [expr {$x2 + $bx}] 1.0
+    }
+
+    # Supply pins at the left edge. vss leaves its ring on metal3, under the vdd ring.
+    set y [expr {$height / 2.0}]
+    pin vdd metal4 0 [expr {$y - 1.0}] $ring_width [expr {$y + 1.0}]
+    set ring_x [expr {$ring_width + $ring_gap + $ring_width / 2.0}]
+    via metal3 metal4 $ring_x $y
+    rect metal3 0 [expr {$y - 1.0}] $ring_x [expr {$y + 1.0}]
+    pin vss metal3 0 [expr {$y - 1.0}] 1.0 [expr {$y + 1.0}]
+}
+
+# Each block is drawn into its own cell, then placed and wired in the top cells.
+foreach block {fb_network fc_stage1 cs_stage2 cm_detector cm_erramp bias_pd} {
     load $block
     draw_$block
 }
 load fda_core
 draw_fda_core
-select top cell
-gds write fda_core.gds
+load kasadcdriver
+draw_kasadcdriver
+foreach cell {fda_core bias_pd kasadcdriver} {
+    load $cell
+    select top cell
+    gds write $cell.gds
+}
 quit -noprompt

@@ -1,0 +1,15 @@
+// kasadcdriver: hard-macro view for digital integration, empty inside
+
+(* blackbox *)
+module kasadcdriver (
+    input  wire inp,
+    input  wire inn,
+    output wire outp,
+    output wire outn,
+    input  wire vocm,
+    input  wire ibias,
+    input  wire pd,
+    inout  wire vdd,
+    inout  wire vss
+);
+endmodule
