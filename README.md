@@ -145,21 +145,46 @@ is a deliberate test bug.
 The project needs the `signoff` sign-off command, which judges every row against the locked
 limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`. The benches also need ngspice, the
-layout needs Magic, the model needs OpenVAF, all need the SKY130 PDK under `$PDK_ROOT`
-(sky130A), and the measurements need Python 3 with the packages in `requirements.txt`. The
-pins there are the newest releases that install on the machine's Python 3.11 (scipy 1.18 needs
-Python 3.12). The layout plots use the klayout module of `$PYTHON_EXE`.
+layout needs Magic, the model needs OpenVAF, the integration check needs Yosys and OpenROAD,
+all need the SKY130 PDK under `$PDK_ROOT` (sky130A), and the measurements need Python 3 with
+the packages in `requirements.txt`. The pins there are the newest releases that install on
+the machine's Python 3.11 (scipy 1.18 needs Python 3.12). The layout plots use the klayout
+module of `$PYTHON_EXE`. CI installs `make` and `patch` from Debian (signoff applies each
+planted fault with `patch`) and the Python packages with pip.
 
 ```
-make         # the driver at typical: func, dc and step benches, figures printed
-make gds     # the drawn core, build/gds/fda_core.gds
-make model   # the Verilog-A model, build/model/kasadcdriver.osdi
-make test    # CI: measurement tests, the GDS, the model, signoff run on every configuration in signoff/, open items
+make              # the main job: GDS, LEF, the OpenROAD read, the model, then func, dc and step at typical
+make gds          # the drawn cells, build/gds/{fda_core,bias_pd,kasadcdriver}.gds
+make lef          # the macro's LEF, build/lef/kasadcdriver.lef
+make integration  # the macro in a digital flow: Yosys and OpenROAD read the views and place it
+make antenna      # Magic's antenna check on the whole macro
+make model        # the Verilog-A model, build/model/kasadcdriver.osdi
+make test         # CI: measurement tests, the views, the antenna check, the model, signoff run on every configuration, open items
 ```
 
-`signoff/kasadcdriver.toml` holds every row of the specification and simulates the extracted
-core. `signoff/fda_core.toml` checks the drawn core on its own (DRC, LVS, extraction and the
-differential loop's phase margin at tt, ss_cold and ff_hot).
+| configuration | checks |
+|---|---|
+| `signoff/kasadcdriver.toml` | every row of the specification and the project's own, on the extracted `fda_core` and `bias_pd` |
+| `signoff/kasadcdriver_top.toml` | the whole drawn macro: DRC, LVS, extraction, its LEF, and the step settling at tt, ss_cold and ff_hot |
+| `signoff/fda_core.toml` | the drawn core: DRC, LVS, extraction and the differential loop's phase margin at tt, ss_cold and ff_hot |
+| `signoff/bias_pd.toml` | the drawn bias block: DRC, LVS, extraction and its power-down current at 85 C |
+
+Some checks are left out or taken differently, and each is written down here:
+
+- signoff's DRC runs no antenna rules and no density rules (the cells are not finished tiles).
+  `make antenna` runs Magic's antenna check on the whole macro in CI, and `signoff/pending`
+  keeps a `tool:` row for it.
+- Mismatch runs only in `signoff/kasadcdriver.toml`, on the rows that ask for samples. The
+  configurations of the drawn cells run their rows without mismatch.
+- `inl_mv` is taken as printed (`as_printed`), because at typical the deviation from the
+  best-fit line is a few uV, which signoff would otherwise read as a figure missing its unit's
+  prefix. Such a small figure is real, because the resistors have no voltage coefficient in the
+  kit's models.
+- The figures of the `model` command bench (`thd_db`, `bw_err_pct`) are judged as the command
+  prints them, because signoff cannot see whether a command's figure comes from a simulation.
+  The command runs its transistor decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at the
+  same corner, fits the model to them, runs the model, and exits non-zero when any simulation
+  or fit fails.
 
 These runs are kept outside CI, and their results are recorded in `doc/`:
 
