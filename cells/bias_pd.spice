@@ -38,9 +38,4 @@ XMDC vcn pdo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMUB vbp pdbo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUC vcp pdbo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimates
-Cw_vbn vbn vss 30f
-Cw_vcn vcn vss 30f
-Cw_vbp vbp vss 30f
-Cw_vcp vcp vss 30f
 .ends bias_pd

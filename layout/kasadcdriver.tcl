@@ -785,6 +785,271 @@ proc draw_cm_erramp {} {
     pin vbn metal2 88.0 21.8 89.0 22.8
 }
 
+# bias_pd: bias mirrors, power-down switches and the pd inverters
+
+# A generated device centred on (x, y), after the given turns.
+proc bias_device {name generator x y turns args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    foreach turn $turns {
+        eval $turn
+    }
+    set bounds [box values]
+    set scale [cif scale out]
+    set cx [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0 * $scale}]
+    set cy [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0 * $scale}]
+    move [um [expr {$x - $cx}]] [um [expr {$y - $cy}]]
+    select clear
+}
+
+# metal1 column to a routing track, with its via1
+proc bias_drop {x y1 track} {
+    rect metal1 [expr {$x - 0.115}] [expr {min($y1, $track)}] [expr {$x + 0.115}] [expr {max($y1, $track)}]
+    via metal1 metal2 $x $track
+}
+
+proc bias_track {y x1 x2} {
+    rect metal2 [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]
+}
+
+# The small devices lie on their side, so that both stripes and the gate leave
+# on metal1 without passing a gate contact. An NMOS has its upper stripe and its
+# gate (right) towards the channel and its ring's metal1 side in the vss rail.
+# Returns the x of the upper stripe's column, the gate and a column left of it.
+# The offsets here and below follow the generator's layout at l = 0.15.
+proc bias_nmos {name width x y} {
+    bias_device $name sky130_fd_pr__nfet_01v8 $x $y {{clockwise 90}} \
+        w $width l 0.15 nf 1 guard 1 topc 1 botc 0 viagr 100
+    set half [expr {$width / 2.0}]
+    return [list [expr {$x - 0.155}] [expr {$x + $half + 0.12}] [expr {$x - $half - 0.43}]]
+}
+
+# lower stripe down to the vss rail
+proc bias_nmos_source {width x y} {
+    set half [expr {$width / 2.0}]
+    rect metal1 [expr {$x - $half - 0.155}] [expr {$y - 0.8}] [expr {$x + $half - 0.155}] [expr {$y - 0.2}]
+}
+
+# lower stripe round the left end and up to a track
+proc bias_nmos_left {width x y track} {
+    set half [expr {$width / 2.0}]
+    set left [expr {$x - $half - 0.545}]
+    rect metal1 $left [expr {$y - 0.335}] [expr {$x - $half}] [expr {$y - 0.105}]
+    bias_drop [expr {$left + 0.115}] [expr {$y - 0.335}] $track
+}
+
+# A PMOS is turned the other way, upper stripe to the vdd rail. Sideways puts
+# its gate on the right, over an NMOS's gate. Returns the x of the lower
+# stripe's column and of the gate.
+proc bias_pmos {name width x y sideways} {
+    set turns {{clockwise 270}}
+    set side -1
+    if {$sideways} {
+        lappend turns sideways
+        set side 1
+    }
+    bias_device $name sky130_fd_pr__pfet_01v8 $x $y $turns \
+        w $width l 0.15 nf 1 guard 1 topc 1 botc 0 viagr 100
+    set half [expr {$width / 2.0}]
+    set x1 [expr {$x - $side * ($half + 0.18)}]
+    set x2 [expr {$x + $side * ($half - 0.18)}]
+    rect metal1 [expr {min($x1, $x2)}] [expr {$y + 0.2}] [expr {max($x1, $x2)}] [expr {$y + 0.8}]
+    return [list [expr {$x - $side * 0.18}] [expr {$x + $side * ($half + 0.14)}]]
+}
+
+# pd inverter: NMOS under its PMOS, input and output on straight metal1 columns
+proc bias_inverter {nmos pmos width x nmos_y pmos_y} {
+    set gate [lindex [bias_nmos $nmos $width $x $nmos_y] 1]
+    bias_nmos_source $width $x $nmos_y
+    bias_pmos $pmos [expr {2 * $width}] [expr {$gate - $width - 0.14}] $pmos_y 1
+    set output [expr {$x - $width / 2.0 - 0.04}]
+    rect metal1 [expr {$output - 0.115}] [expr {$nmos_y + 0.105}] [expr {$output + 0.115}] [expr {$pmos_y - 0.105}]
+    rect metal1 [expr {$gate - 0.115}] [expr {$nmos_y - 0.145}] [expr {$gate + 0.115}] [expr {$pmos_y + 0.145}]
+    return [list $output $gate]
+}
+
+proc draw_bias_pd {} {
+    set width 50.0
+    set height 17.0
+    set nmos_y 2.675
+    set pmos_y 14.325
+
+    # Routing channel between the rows, one metal2 track per net. vbn and vcn
+    # share a height, vbn on the left and vcn on the right.
+    array set track {pdbo 5.8 pdo 6.5 vbn 7.2 vcn 7.2 nb1 7.9 nc1 8.6 vbp 9.3 vcp 10.0}
+    set stack 5.0
+
+    # rails
+    pin vss metal1 0 0 $width 2.0
+    pin vdd metal1 0 [expr {$height - 2.0}] $width $height
+
+    # NMOS mirror, one diffusion: dummy, XMDN XMNB XMNC XMNC XMNB XMDN, dummy.
+    # Each drain stripe serves two fingers, and every source stripe is on vss.
+    set mirror_x 23.49
+    set mirror_y 3.14
+    bias_device XMN sky130_fd_pr__nfet_01v8 $mirror_x $mirror_y {} \
+        w 1.25 l 1 nf 14 guard 1 topc 0 viagb 100
+    for {set k 0} {$k <= 14} {incr k} {
+        set stripe($k) [expr {$mirror_x - 9.03 + 1.29 * $k}]
+    }
+    set gate0 [expr {$mirror_x - 8.385}]
+    set bar_low [expr {$mirror_y - 0.86}]
+    set bar_high [expr {$mirror_y - 0.63}]
+
+    # sources up to the guard ring on li
+    foreach k {0 1 3 5 7 9 11 13 14} {
+        rect li [expr {$stripe($k) - 0.085}] [expr {$mirror_y + 0.7}] [expr {$stripe($k) + 0.085}] [expr {$mirror_y + 1.25}]
+    }
+
+    # gate bar on the diode's drains, dummy gates on the end stripes
+    rect metal1 [expr {$gate0 + 1.29 - 0.48}] $bar_low [expr {$gate0 + 1.29 * 12 + 0.48}] $bar_high
+    foreach k {0 2 12 14} {
+        rect metal1 [expr {$stripe($k) - 0.115}] $bar_low [expr {$stripe($k) + 0.115}] [expr {$mirror_y - 0.4}]
+    }
+    rect metal1 [expr {$stripe(0) - 0.115}] $bar_low [expr {$gate0 + 0.48}] $bar_high
+    rect metal1 [expr {$gate0 + 1.29 * 13 - 0.48}] $bar_low [expr {$stripe(14) + 0.115}] $bar_high
+
+    # drains up to the channel
+    foreach {k net} {2 vbn 12 vbn 4 nb1 10 nb1 6 nc1 8 nc1} {
+        bias_drop $stripe($k) [expr {$mirror_y + 0.7}] $track($net)
+        lappend drops($net) $stripe($k)
+    }
+
+    # PMOS mirror in one well: dummy, XMPB XMPN XMPN XMPB, dummy, sources on vdd
+    set pair_x 39.15
+    set pair_y 13.21
+    bias_device XMP sky130_fd_pr__pfet_01v8 $pair_x $pair_y {} \
+        w 2.5 l 0.5 nf 10 guard 1 botc 0 viagt 100
+    for {set k 0} {$k <= 10} {incr k} {
+        set pair_stripe($k) [expr {$pair_x - 3.95 + 0.79 * $k}]
+    }
+    set pair_gate0 [expr {$pair_x - 3.555}]
+    set pair_bar_low [expr {$pair_y + 1.275}]
+    set pair_bar_high [expr {$pair_y + 1.505}]
+
+    # sources down to the guard ring on li
+    foreach k {0 1 3 5 7 9 10} {
+        rect li [expr {$pair_stripe($k) - 0.085}] [expr {$pair_y - 1.9}] [expr {$pair_stripe($k) + 0.085}] [expr {$pair_y - 1.35}]
+    }
+
+    # gate bar on XMPB's drains, dummy gates on the end stripes
+    rect metal1 [expr {$pair_gate0 + 0.79 - 0.23}] $pair_bar_low [expr {$pair_gate0 + 0.79 * 8 + 0.23}] $pair_bar_high
+    foreach k {0 2 8 10} {
+        rect metal1 [expr {$pair_stripe($k) - 0.115}] [expr {$pair_y + 0.9}] [expr {$pair_stripe($k) + 0.115}] $pair_bar_high
+    }
+    rect metal1 [expr {$pair_stripe(0) - 0.115}] $pair_bar_low [expr {$pair_gate0 + 0.23}] $pair_bar_high
+    rect metal1 [expr {$pair_gate0 + 0.79 * 9 - 0.23}] $pair_bar_low [expr {$pair_stripe(10) + 0.115}] $pair_bar_high
+
+    # drains down to the channel
+    foreach {k net} {2 vbp 8 vbp 4 vcn 6 vcn} {
+        bias_drop $pair_stripe($k) [expr {$pair_y - 1.35}] $track($net)
+        lappend drops($net) $pair_stripe($k)
+    }
+
+    # pd inverters
+    lassign [bias_inverter XIN1 XIP1 0.5 1.9 $nmos_y $pmos_y] output input
+    via metal1 metal2 $output $track(pdbo)
+    lappend drops(pdbo) $output
+    via metal1 metal3 $input $stack
+    rect metal3 [expr {$input - 0.2}] 0 [expr {$input + 0.2}] $stack
+    pin pd metal3 [expr {$input - 0.2}] 0 [expr {$input + 0.2}] 1.0
+
+    lassign [bias_inverter XIN2 XIP2 1 5.53 $nmos_y $pmos_y] output input
+    via metal1 metal2 $output $track(pdo)
+    via metal1 metal2 $input $track(pdbo)
+    lappend drops(pdo) $output
+    lappend drops(pdbo) $input
+
+    # vbn clamp
+    set x 8.36
+    lassign [bias_nmos XMDV 1 $x $nmos_y] drain gate
+    bias_nmos_source 1 $x $nmos_y
+    bias_drop $drain [expr {$nmos_y + 0.105}] $track(vbn)
+    bias_drop $gate [expr {$nmos_y - 0.145}] $track(pdo)
+    lappend drops(vbn) $drain
+    lappend drops(pdo) $gate
+
+    # input switch, ibias straight down to the bottom edge
+    set x 11.69
+    lassign [bias_nmos XMSW 2 $x $nmos_y] drain gate left
+    bias_nmos_left 2 $x $nmos_y $track(vbn)
+    lappend drops(vbn) $left
+    rect metal1 [expr {$drain - 0.115}] [expr {$nmos_y + 0.105}] [expr {$drain + 0.115}] $stack
+    via metal1 metal3 $drain $stack
+    rect metal3 [expr {$drain - 0.2}] 0 [expr {$drain + 0.2}] $stack
+    pin ibias metal3 [expr {$drain - 0.2}] 0 [expr {$drain + 0.2}] 1.0
+    bias_drop $gate [expr {$nmos_y - 0.145}] $track(pdbo)
+    lappend drops(pdbo) $gate
+
+    # vbp and vcp branch switches
+    foreach {name x cut line} {XMSB 35.29 nb1 vbp XMSC 39.12 nc1 vcp} {
+        lassign [bias_nmos $name 2 $x $nmos_y] drain gate left
+        bias_nmos_left 2 $x $nmos_y $track($cut)
+        bias_drop $drain [expr {$nmos_y + 0.105}] $track($line)
+        bias_drop $gate [expr {$nmos_y - 0.145}] $track(pdbo)
+        lappend drops($cut) $left
+        lappend drops($line) $drain
+        lappend drops(pdbo) $gate
+    }
+
+    # vcn clamp
+    set x 42.45
+    lassign [bias_nmos XMDC 1 $x $nmos_y] drain gate
+    bias_nmos_source 1 $x $nmos_y
+    bias_drop $drain [expr {$nmos_y + 0.105}] $track(vcn)
+    bias_drop $gate [expr {$nmos_y - 0.145}] $track(pdo)
+    lappend drops(vcn) $drain
+    lappend drops(pdo) $gate
+
+    # vcn weak diode, drain joined to the gate contact
+    set x 46.865
+    set y 3.015
+    bias_device XMNN sky130_fd_pr__nfet_01v8 $x $y {} w 1 l 4 nf 1 guard 1 botc 0 viagb 100
+    rect metal1 [expr {$x + 2.03}] [expr {$y - 1.1}] [expr {$x + 2.26}] [expr {$y - 0.5}]
+    rect metal1 [expr {$x - 2.26}] [expr {$y - 0.5}] [expr {$x - 2.03}] [expr {$y + 0.735}]
+    rect metal1 [expr {$x - 2.26}] [expr {$y + 0.505}] [expr {$x - 1.9}] [expr {$y + 0.735}]
+    bias_drop [expr {$x - 2.145}] [expr {$y + 0.6}] $track(vcn)
+    lappend drops(vcn) [expr {$x - 2.145}]
+
+    # vbp and vcp pull-ups
+    foreach {name x line} {XMUB 29.85 vbp XMUC 32.75 vcp} {
+        lassign [bias_pmos $name 1 $x $pmos_y 0] drain gate
+        bias_drop $drain [expr {$pmos_y - 0.105}] $track($line)
+        bias_drop $gate [expr {$pmos_y + 0.145}] $track(pdbo)
+        lappend drops($line) $drain
+        lappend drops(pdbo) $gate
+    }
+
+    # vcp weak diode, drain joined to the gate contact
+    set x 45.45
+    set y 13.96
+    bias_device XMPC sky130_fd_pr__pfet_01v8 $x $y {} w 1 l 1 nf 1 guard 1 topc 0 viagt 100
+    rect metal1 [expr {$x + 0.53}] [expr {$y + 0.5}] [expr {$x + 0.76}] [expr {$y + 1.1}]
+    rect metal1 [expr {$x - 0.76}] [expr {$y - 0.755}] [expr {$x - 0.53}] [expr {$y + 0.3}]
+    rect metal1 [expr {$x - 0.76}] [expr {$y - 0.755}] [expr {$x - 0.4}] [expr {$y - 0.525}]
+    bias_drop [expr {$x - 0.645}] [expr {$y - 0.6}] $track(vcp)
+    lappend drops(vcp) [expr {$x - 0.645}]
+
+    # One well over each PMOS group: the generated wells are too close to stand apart.
+    rect nwell 0.2 13.2 7.0 15.4
+    rect nwell 28.4 11.0 47.0 15.4
+
+    # outputs up to the top edge
+    foreach {net x} {pdbo 14.0 pdo 15.0 vbn 16.0 vbp 31.0 vcn 43.9 vcp 42.5} {
+        via metal2 metal3 $x $track($net)
+        rect metal3 [expr {$x - 0.2}] $track($net) [expr {$x + 0.2}] $height
+        pin $net metal3 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height
+        lappend drops($net) $x
+    }
+
+    # tracks
+    foreach net [array names drops] {
+        set xs [lsort -real $drops($net)]
+        bias_track $track($net) [lindex $xs 0] [lindex $xs end]
+    }
+}
+
 # fda_core top level: block placement and wiring
 
 # A block's cell with the lower-left of its outline at (x, y), after the turns

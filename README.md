@@ -84,10 +84,11 @@ schematic and extracted figures side by side.
 
 ## Layout
 
-`fda_core` (amplifier, detector and feedback resistors) is drawn by one Magic script,
-`layout/fda_core.tcl`, from the kit's device generators. `make gds` runs it in an empty
-`build/gds/` and writes `build/gds/fda_core.gds`. The core measures 266 um x 131 um. `bias_pd`
-is not drawn and is simulated from its schematic.
+`fda_core` (amplifier, detector and feedback resistors) and `bias_pd` are drawn by one Magic
+script, `layout/kasadcdriver.tcl`, from the kit's device generators. `make gds` runs it in an
+empty `build/gds/` and writes `build/gds/fda_core.gds` and `build/gds/bias_pd.gds`. The core
+measures 266 um x 131 um and the bias block 50 um x 17 um. The macro's configuration still
+simulates `bias_pd` from its schematic.
 
 The signal path runs left to right along the bottom row: the feedback array, stage 1 and
 stage 2, with stage 1 and stage 2 turned upside down so that each pair of wires between them
@@ -113,6 +114,24 @@ Between the blocks, no supply or output wire crosses sense, sp, sn, o1p, o1n or 
 lines do: vbn crosses the sense wire and pdb crosses cmc, each on another metal and both quiet
 nodes. Inside the blocks, cmc passes over stage 1's vdd rail and the error amplifier's vdd
 jumper, and vip and vin over stage 1's vss tap strip.
+
+`bias_pd` is a strip meant to sit under the core. Its NMOS devices stand on the vss rail along
+the bottom edge and its PMOS devices hang from the vdd rail along the top edge, and both rails
+run the full width so that a supply ring can take them at either side. Between the two rows
+lies a channel of one metal2 track per net. The small switches lie on their side so that every
+terminal reaches the channel on a straight metal1 column, and each pd inverter's input and
+output are single columns from the NMOS up to the PMOS. The bias lines and pdo and pdbo leave
+upwards on metal3, ibias and pd downwards. The switches sit beside the lines they cut or pull:
+XMSW and the vbn clamp left of the NMOS mirror, XMSB and XMSC under the PMOS mirror, the vbp and
+vcp pull-ups beside it, and the vcn clamp beside the weak diode XMNN.
+
+| bias_pd | matching |
+|---|---|
+| NMOS mirror | XMDN (A), XMNB (B) and XMNC (C) as one 14-finger device, dummy AA BB CC CC BB AA dummy, in a p-tap ring |
+| PMOS mirror | XMPB (A) and XMPN (B) as one 10-finger device, dummy AA BBBB AA dummy, in an n-tap ring |
+
+Each pair of fingers shares its drain stripe, and every source stripe is on the rail. The
+dummies' gates are tied to the rail as well, so LVS drops them.
 
 ## Behavioural model
 
