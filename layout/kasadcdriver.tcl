@@ -809,6 +809,20 @@ proc bias_drop {x y1 track} {
     via metal1 metal2 $x $track
 }
 
+# via1 on a 0.23 um source/drain stripe
+proc bias_cut {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# metal2 from a stripe's via1 straight into a rail
+proc bias_strap {x y rail} {
+    bias_cut $x $y
+    rect metal2 [expr {$x - 0.13}] [expr {min($y, $rail)}] [expr {$x + 0.13}] [expr {max($y, $rail)}]
+    via metal1 metal2 $x $rail
+}
+
 proc bias_track {y x1 x2} {
     rect metal2 [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]
 }
@@ -897,8 +911,11 @@ proc draw_bias_pd {} {
     set bar_low [expr {$mirror_y - 0.86}]
     set bar_high [expr {$mirror_y - 0.63}]
 
-    # sources up to the guard ring on li
+    # Sources down to the rail on metal2, each on its own strap, so that no
+    # finger's source sits behind more li than another's. They also meet the
+    # guard ring on li.
     foreach k {0 1 3 5 7 9 11 13 14} {
+        bias_strap $stripe($k) [expr {$mirror_y + 0.15}] 1.0
         rect li [expr {$stripe($k) - 0.085}] [expr {$mirror_y + 0.7}] [expr {$stripe($k) + 0.085}] [expr {$mirror_y + 1.25}]
     }
 
@@ -928,8 +945,9 @@ proc draw_bias_pd {} {
     set pair_bar_low [expr {$pair_y + 1.275}]
     set pair_bar_high [expr {$pair_y + 1.505}]
 
-    # sources down to the guard ring on li
+    # sources up to the rail on metal2, and down to the guard ring on li
     foreach k {0 1 3 5 7 9 10} {
+        bias_strap $pair_stripe($k) $pair_y [expr {$height - 1.0}]
         rect li [expr {$pair_stripe($k) - 0.085}] [expr {$pair_y - 1.9}] [expr {$pair_stripe($k) + 0.085}] [expr {$pair_y - 1.35}]
     }
 

@@ -130,8 +130,9 @@ vcp pull-ups beside it, and the vcn clamp beside the weak diode XMNN.
 | NMOS mirror | XMDN (A), XMNB (B) and XMNC (C) as one 14-finger device, dummy AA BB CC CC BB AA dummy, in a p-tap ring |
 | PMOS mirror | XMPB (A) and XMPN (B) as one 10-finger device, dummy AA BBBB AA dummy, in an n-tap ring |
 
-Each pair of fingers shares its drain stripe, and every source stripe is on the rail. The
-dummies' gates are tied to the rail as well, so LVS drops them.
+Each pair of fingers shares its drain stripe, and every source stripe has its own metal2 strap
+into the rail, so that no finger's source sits behind more li than another's. The dummies'
+gates are tied to the rail as well, so LVS drops them.
 
 ## Behavioural model
 
