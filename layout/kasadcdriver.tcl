@@ -1428,10 +1428,13 @@ proc draw_kasadcdriver {} {
         pin vocm $layer [expr {$x - $half}] 0 [expr {$x + $half}] 1.0
     }
 
+    # ibias and pd leave the bias block on narrow tracks, widened to 1 um for the edge
     foreach name {ibias pd} {
         lassign $bias_pin($name) x1 y1 x2 y2 layer
-        rect $layer [expr {$x1 + $bx}] 0 [expr {$x2 + $bx}] [expr {$y1 + $by + 0.5}]
-        pin $name $layer [expr {$x1 + $bx}] 0 [expr {$x2 + $bx}] 1.0
+        set x [expr {($x1 + $x2) / 2.0 + $bx}]
+        rect $layer [expr {$x1 + $bx}] 2.0 [expr {$x2 + $bx}] [expr {$y1 + $by + 0.5}]
+        rect $layer [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2.0
+        pin $name $layer [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
     }
 
     # Supply pins at the left edge. vss leaves its ring on metal3, under the vdd ring.
