@@ -1,50 +1,76 @@
 # Design failures
 
-Each note names the failure, what caused it and what fixed it. Figures are from the schematic,
-in `signoff sim` or `signoff run` runs on the cells of the commit named in each note.
+Each note names the failure, what caused it and what fixed it. Figures are from the schematic
+unless a note says otherwise. Each figure gives the commit it was made on and the command, run
+in a git worktree of that commit, where `sim BENCH CORNERS` is short for
+`signoff sim signoff/kasadcdriver.toml BENCH --corner CORNERS --samples 0`. Runs on the
+extracted core follow `make gds model` in the same worktree. Where a bench had no measure for
+a node or device, the figure comes from the same run with that measure added to a copy of the
+deck, and the note says so. The copies are not committed.
 
 ## Common-mode loop margin of 32 degrees
 
-The first `cm_loop` run (cells of 29b96b5) read 31.7 deg at 4.0 MHz at tt. The lag network (10 kOhm and 3.3 pF)
-put its zero near 4.8 MHz, above the crossover, so the error amplifier still integrated at the
-crossover and the loop had two integrators. Rlag went to three 10 kOhm units and Clag to
-48 um x 48 um, which moved the zero near 1.1 MHz. With the controlled-share change below, the
-loop crossed at 11 to 15 MHz with 66 to 69 deg over the four corners (cells of ae4142b).
+The first `cm_loop` run read 31.7 deg at 4.0 MHz at tt (`sim cm_loop tt` on the cells of
+29b96b5, which has no `cm_loop`, so the deck and its configuration entry were taken from
+ae4142b, where the bench was first committed). The lag network (10 kOhm and 3.3 pF) put its
+zero near 4.8 MHz by hand calculation, above the crossover, so the error amplifier still
+integrated at the crossover and the loop had two integrators. Rlag went to three 10 kOhm units
+and Clag to 48 um x 48 um, which moved the calculated zero near 1.1 MHz. With the
+controlled-share change below, the loop crossed at 11 to 15 MHz with 66 to 69 deg over the
+four corners (`sim cm_loop tt,ss_cold,ss_hot,ff_hot` at ae4142b, 11.3 to 14.6 MHz and 65.7
+to 69.5 deg).
 
 ## Outputs latched high at ss -40 C
 
-At ss_cold the first cut (29b96b5) settled with both outputs at 1.70 V and `func` read 4.6 %. The PMOS
-cascodes (L = 0.5 um) needed about 1.25 V of source-gate voltage there, and with vcp near
-0.18 V they starved the first-stage outputs. The controlled share could not make up the
-difference, because its 10 kOhm degeneration and the high threshold of L = 0.5 um devices
-left cmc railed at 0.15 V. The cascodes, the controlled share and the error amplifier's mirror
-went to L = 0.2 um, where pfet_01v8 needs about 0.15 V less at ss -40 C. cmc then rested at
-0.28 V at ss_cold and 0.90 V at ff_hot.
+At ss_cold the first cut settled with both outputs at 1.70 V and `func` read 4.6 %
+(`sim func ss_cold` at 29b96b5). The PMOS cascodes (L = 0.5 um) needed about 1.25 V of
+source-gate voltage there, and with vcp near 0.18 V they starved the first-stage outputs. The
+controlled share could not make up the difference, because its 10 kOhm degeneration and the
+high threshold of L = 0.5 um devices left cmc railed at 0.15 V. The outputs, the cascodes'
+source-gate voltage, vcp and cmc come from the same run with measures of those nodes added at
+3.9 us (1.703 V, 1.248 V, 0.175 V and 0.147 V). The cascodes, the controlled share and the
+error amplifier's mirror went to L = 0.2 um, where pfet_01v8 needs about 0.15 V less at
+ss -40 C (0.150 V for a diode-connected W = 20 um device at 20 uA, from a two-device deck that
+was written for this check, is not committed, and was run at ss_cold in the ae4142b worktree).
+cmc then rested at 0.28 V at ss_cold and 0.90 V at ff_hot (`sim func ss_cold,ff_hot` at
+ae4142b with the cmc measure added).
 
 ## Output noise of 171 uVrms
 
-`noise` read 171 uVrms at tt (cells of 29b96b5) against a plan of about 130. The first-stage sinks
-(nfet_01v8, W/L = 10/1) gave 61 % of the noise power, almost all of it flicker noise. They
-became W/L = 14.1/2, which keeps their current within 1.4 % across corners and brings the
-output noise to 130 uVrms at tt (cells of ae4142b).
+`noise` read 171 uVrms at tt against a plan of about 130 (`sim noise tt` on the cells of
+29b96b5 with the deck and configuration entry of ae4142b, where the bench was first
+committed). The first-stage sinks (nfet_01v8, W/L = 10/1) gave 61 % of the noise power,
+almost all of it (89 %) flicker noise, in the same run with the device contributions printed.
+They became W/L = 14.1/2, which keeps their current within 1.4 % of 20.7 uA over the four
+corners (20.4 to 21.0 uA in `sim func tt,ss_cold,ss_hot,ff_hot` at ae4142b, with the sink
+current measured) and brings the output noise to 130 uVrms at tt (`sim noise tt` at ae4142b).
 
 ## Output common-mode error near its limit at ss -40 C
 
-The first full `signoff run` (cells of d205379) met `cm_error` with 16.6 mV at ss_cold (sample 6), against a budget of
-13 mV. The same sample read 4.2 mV at tt. At ss_cold cmc rested at 0.28 V, which left the error
-amplifier's pair and tail near triode, so its gain collapsed and the first-stage imbalance
-reached the output. The controlled share's degeneration went from 10 kOhm to 5 kOhm and the
-mirror's from 40 kOhm to 20 kOhm, which frees about 0.1 V for cmc. Rlag went from 30 kOhm to
-20 kOhm to keep the common-mode crossover near the differential one. The worst sample now
-reads 7.8 mV (CI run of 8b5e042).
+The first full `signoff run` on the cells of d205379 met `cm_error` with 16.6 mV at ss_cold
+(sample 6), against a budget of 13 mV. The same sample read 4.5 mV at tt, and the 4.2 mV
+quoted here before did not reproduce. Both are sample 6 in `spec/values.csv` of the following
+run at d205379 (16.59 mV and 4.47 mV):
+`signoff sim signoff/kasadcdriver.toml dc --corner tt,ss_cold --samples 20`.
+At ss_cold cmc rested at 0.28 V (`sim func ss_cold` at d205379 with a cmc measure added), which
+left the error amplifier's pair and tail near triode, so its gain collapsed and the first-stage
+imbalance reached the output. The controlled share's degeneration went from 10 kOhm to 5 kOhm
+and the mirror's from 40 kOhm to 20 kOhm. This note said that frees about 0.1 V for cmc, an
+estimate that did not reproduce, because the same measure at 8b5e042 puts cmc 0.18 V higher,
+at 0.46 V. Rlag went from 30 kOhm to 20 kOhm to keep the common-mode crossover near the
+differential one. The worst sample now reads 7.8 mV (ss_cold, sample 5, 7.85 mV), as in the
+CI run of 8b5e042, from this run at 8b5e042:
+`signoff sim signoff/kasadcdriver.toml dc --corner tt,ss_cold,ss_hot,ff_hot --samples 20`.
 
 ## DC sweep short of the full swing in mismatch samples
 
 The first mismatch record (`make mismatch`, 200 samples at tt and ss_cold, cells of c89af57)
 lost 5 of 400 `dc` runs. Those samples carried 30 to 40 mV of differential output offset, so
 one end of the +-0.26 V sweep stopped between 0.997 V and 1.000 V and the measurement
-rightly refused to give a figure. The sweep now runs to +-0.28 V, which leaves about 80 mV of
-room at each end.
+rightly refused to give a figure. These figures were not rerun. They come from one
+`make mismatch` run at c89af57, whose output was not kept, and a rerun takes 400 `dc` runs.
+The sweep now runs to +-0.28 V, which leaves about 80 mV of room at each end (4 x 0.28 V,
+less 1.0 V and 40 mV of offset).
 
 ## Input-pair dummies seen as a third device
 
@@ -52,14 +78,14 @@ The first drawing of stage 1 put the input pair's end dummies on the fold-node d
 their gates on vss. LVS does not drop such a device, so the extracted core held a third
 nfet_01v8_lvt that the schematic does not have. Every end diffusion of the pair now sits on the
 tail and the dummy gates are tied to the tail too, so each dummy has all its terminals on one
-net and LVS drops it.
+net and LVS drops it. That first drawing was never committed, so its LVS result was not rerun.
 
 ## Contact spacing in a generated guard ring
 
 Asking the nfet generator for guard-ring contacts on both the bottom and the right side
 (`viagb` and `viagr`) drew ring contacts closer than the kit allows (ct.2) on the stage-2
 drivers. The drivers now take contacts on the bottom side only, which is also the side that
-meets the vss rail.
+meets the vss rail. The drawing with both sides was never committed, so its DRC was not rerun.
 
 ## Model transient stalled on its own tolerances
 
@@ -69,28 +95,36 @@ harmonics. It crawled on at steps near 1e-14 s and grew to 9 GB before it was st
 reltol 1e-7 alone, ngspice gave up at the first time point (timestep too small at the
 common-mode loop's internal node). At reltol 1e-6 with Gear integration the run takes 0.15 s
 and reads the same THD as at 1e-5, so the deck uses that, and the bench checks each result
-against a second run at twice the step instead of relying on the tolerances alone.
+against a second run at twice the step instead of relying on the tolerances alone. The step
+size, the 9 GB, the 0.15 s and the THD comparison are readings from development runs that were
+never committed, and they were not rerun.
 
 ## Model unfit for an output that folds back
 
 While choosing the planted model fault, a copy with the output stage's loads at L = 5 um (ten
 times their length) limited the output at 0.38 V differential (model bench at tt on the
-schematic of that copy), and beyond that the output fell back as the input grew. The
-fifth-order fit of the gain over the swing then turned over inside its span, and the bench
-stopped with an error rather than a figure. We first made the fit follow a smaller output limit
-(it now spans up to 90 % of the limit, and continues straight beyond it), but a transfer that
-folds back cannot be described by the model at all. The planted fault became drivers at a tenth
-of their width, which keeps the transfer monotonic and moves the THD.
+schematic of that copy, which was never committed, so the figure was not rerun), and beyond
+that the output fell back as the input grew. The fifth-order fit of the gain over the swing
+then turned over inside its span, and the bench stopped with an error rather than a figure. We
+first made the fit follow a smaller output limit (it now spans up to 90 % of the limit, and
+continues straight beyond it), but a transfer that folds back cannot be described by the model
+at all. The planted fault became drivers at a tenth of their width, which keeps the transfer
+monotonic and moves the THD.
 
 ## Model THD 22 dB above the transistors'
 
 The first model placed the gain's variation over the swing after its three poles, as a static
-compression of the output. It read -89.4 dB of THD at 10 kHz at tt on the extracted core, while
-a transient of the transistors with the same sine, step and periods read -113.8 dB on the
-schematic (one-off runs at tt on the cells of 0e27b1d). With the bend after the dominant pole,
-the loop corrects it only with its gain at the harmonic, about 50 dB at 30 kHz. In the
-transistors the output stage sits inside its own Miller loop, which keeps it linear at 10 kHz,
-and what is left of the DC bend is corrected with the full DC loop gain. The bend is now
-subtracted ahead of the dominant pole, and in the CI run of 831f597 the model reads -112.8 dB
-at tt against -111.3 dB for the extracted transistors. The model bench now runs that transistor
-transient at every corner and prints it beside the model's figure.
+compression of the output. It read -89.4 dB of THD at 10 kHz at tt on the extracted core
+(`sim model tt` at 0e27b1d), while a transient of the same extracted transistors with the same
+sine, step and periods reads -111.3 dB. That transient was first committed in 0502867, whose
+cells and layout match 0e27b1d, and `sim model tt` there prints it as `thd_transistor_db`
+(-111.32 dB). The -113.8 dB quoted here before was the schematic's (-113.77 dB from
+`sim model tt --schematic` at 0502867), so it is not set against the extracted figure. With
+the bend after the dominant pole, the loop corrects it only with its gain at the harmonic,
+52 dB at 30 kHz on the extracted core (read from the loop gain that `sim model tt` at 0e27b1d
+writes to `transistor_ac.txt`). In the transistors the output stage sits inside its own Miller
+loop, which keeps it linear at 10 kHz, and what is left of the DC bend is corrected with the
+full DC loop gain. The bend is now subtracted ahead of the dominant pole, and in the CI run of
+831f597 the model reads -112.8 dB at tt against -111.3 dB for the extracted transistors
+(`sim model tt` at 831f597, -112.75 dB and -111.32 dB). The model bench now runs that
+transistor transient at every corner and prints it beside the model's figure.
