@@ -24,10 +24,10 @@ XRM2B rn1 sm2 vss sky130_fd_pr__res_high_po_1p41 l=42.3
 * The capacitor is four 24 um squares in parallel: Magic's generator draws at most 30 um a side.
 XRLAG1 out lag1 vss sky130_fd_pr__res_high_po_1p41 l=42.3
 XRLAG2 lag1 lag vss sky130_fd_pr__res_high_po_1p41 l=42.3
-XCLAG1 vdd lag sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XCLAG2 vdd lag sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XCLAG3 vdd lag sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XCLAG4 vdd lag sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCLAG1 lag vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCLAG2 lag vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCLAG3 lag vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCLAG4 lag vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * power-down
 XMPU out pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -229,14 +229,14 @@ proc stage1_half {side} {
     set index [expr {$side > 0 ? 1 : 2}]
 
     # top sources, controlled share and cascode
-    stage1_device XMF$index sky130_fd_pr__pfet_01v8 17.0 1.5 0 w 5 l 0.5 nf 6 guard 0
-    stage1_device XMC$index sky130_fd_pr__pfet_01v8 23.5 1.5 0 w 5 l 0.2 nf 4 guard 0
-    stage1_device XMP$index sky130_fd_pr__pfet_01v8 27.2 1.5 0 w 5 l 0.2 nf 4 guard 0
+    stage1_device XMF$index sky130_fd_pr__pfet_01v8 21.2 1.5 0 w 5 l 0.5 nf 6 guard 0
+    stage1_device XMC$index sky130_fd_pr__pfet_01v8 27.7 1.5 0 w 5 l 0.2 nf 4 guard 0
+    stage1_device XMP$index sky130_fd_pr__pfet_01v8 31.4 1.5 0 w 5 l 0.2 nf 4 guard 0
 
     # gate bars, joined round the outside where contacts alternate
-    stage1_rect metal1 16.25 1.565 21.9 1.795
-    stage1_via metal1 metal3 16.5 1.68
-    foreach {link right} {22.7 25.69 26.4 29.39} {
+    stage1_rect metal1 20.45 1.565 26.1 1.795
+    stage1_via metal1 metal3 20.7 1.68
+    foreach {link right} {26.9 29.89 30.6 33.59} {
         stage1_rect metal1 $link 1.565 $right 1.795
         stage1_rect metal1 $link 7.205 $right 7.435
         stage1_rect metal1 $link 1.565 [expr {$link + 0.5}] 7.435
@@ -245,68 +245,66 @@ proc stage1_half {side} {
 
     # vdd on the top sources
     for {set k 0} {$k <= 6} {incr k} {
-        set x [expr {17.325 + 0.79 * $k}]
+        set x [expr {21.525 + 0.79 * $k}]
         stage1_cut $x [expr {$k % 2 ? 3.5 : 2.5}]
     }
-    stage1_rect metal2 17.195 0 22.195 2.66
+    stage1_rect metal2 21.395 0 26.395 2.66
 
     # fold node, from the pair drains to the cascode source
-    set drains [expr {$side > 0 ? {9.525 14.265} : {11.105 12.685}}]
-    foreach x [concat $drains 24.315 25.295 27.525 28.505 29.485] {
+    set drains [expr {$side > 0 ? {10.315 15.055} : {11.895 13.475}}]
+    foreach x [concat $drains 28.515 29.495 31.725 32.705 33.685] {
         stage1_cut $x [expr {$x < 16 ? 1.5 : 3.5}]
     }
     stage1_rect metal2 [expr {[lindex $drains 0] - 0.13}] 1.3 15.6 1.7
     stage1_rect metal2 15.2 1.3 15.6 3.7
-    stage1_rect metal2 15.2 3.3 29.615 3.7
+    stage1_rect metal2 15.2 3.3 33.815 3.7
 
     # degeneration node up to the resistors
-    foreach x {23.825 24.805 25.785} {
+    foreach x {28.025 29.005 29.985} {
         stage1_cut $x 6.7
     }
-    stage1_rect metal2 23.695 6.54 25.915 7.8
-    stage1_rect metal2 2.3 7.4 25.915 7.8
+    stage1_rect metal2 27.895 6.54 30.115 7.8
+    stage1_rect metal2 2.3 7.4 30.115 7.8
     stage1_rect metal2 2.3 7.4 2.9 9.06
     stage1_cut 2.6 8.9
 
-    # degeneration resistors, two in parallel
+    # degeneration resistors, two in parallel, vdd end fed round the sinks
     stage1_device XRS$index sky130_fd_pr__res_high_po_1p41 1.5 8.4 1 l 42.3 nx 2 guard 0
     stage1_rect metal1 1.53 8.45 3.635 11.65
     stage1_rect metal1 45.825 8.45 47.93 11.65
     stage1_cut 46.9 8.9
-    stage1_rect metal2 46.5 0 47.3 9.06
+    stage1_rect metal2 46.5 8.74 47.3 14.2
+    stage1_rect metal2 35.1 13.8 47.3 14.2
+    stage1_rect metal2 35.1 0 35.5 14.2
 
-    # output, cascode drain to sink drain
-    foreach x {28.015 28.995} {
+    # Output, cascode drain to sink cascode drain. It passes the vbn and vdd
+    # columns on metal3.
+    foreach x {32.215 33.195} {
         stage1_cut $x 5.5
     }
-    stage1_rect metal2 27.885 5.34 29.125 5.66
-    stage1_rect metal2 28.305 5.34 28.565 16.66
-    stage1_cut 28.435 16.5
-    stage1_rect metal2 28.305 12.8 49.5 13.2
+    stage1_rect metal2 32.085 5.34 33.325 5.66
+    stage1_rect metal2 32.505 5.34 32.765 7.3
+    stage1_via metal2 metal3 32.635 7.0
+    stage1_rect metal3 32.335 6.7 49.3 7.3
+    stage1_via metal2 metal3 49.0 7.0
+    stage1_rect metal2 48.8 4.3 49.2 13.5
+    stage1_cut 47.135 4.5
+    stage1_rect metal2 47.005 4.3 49.2 4.7
     set output [expr {$side > 0 ? "o1p" : "o1n"}]
     set ya [stage1_y 12.5]
     set yb [stage1_y 13.5]
     pin $output metal2 48.5 [expr {min($ya, $yb)}] 49.5 [expr {max($ya, $yb)}]
 
-    # cascoded sink
-    stage1_device XMS$index sky130_fd_pr__nfet_01v8 21.9 15.5 0 w 7.05 l 2 nf 2 guard 0
-    stage1_device XMN$index sky130_fd_pr__nfet_01v8 27.5 15.5 0 w 5 l 0.5 nf 2 guard 0
-    foreach x {24.335 27.645 29.225} {
-        stage1_cut $x 18.5
-    }
-    stage1_rect metal2 24.205 18.3 29.355 18.7
-    foreach x {22.045 26.625} {
-        stage1_cut $x 21.5
-    }
-    stage1_rect metal2 21.915 21.34 26.755 26.0
+    # sink cascode, gate towards the centre line
+    stage1_device XMN$index sky130_fd_pr__nfet_01v8 46.2 0.3 0 w 5 l 0.5 nf 2 guard 0 topc 0 botc 1
 
-    # sink gates: vbn runs left to the tail's line, vcn up its own
-    stage1_rect metal1 20.95 15.55 26.46 15.78
-    stage1_via metal1 metal2 21.2 15.665
-    stage1_rect metal2 4.09 15.465 21.45 15.865
-    stage1_via metal2 metal3 4.34 15.665
-    stage1_rect metal1 27.81 15.55 30.55 15.78
-    stage1_via metal1 metal3 30.3 15.665
+    # Sink drain to the cascode source: np on the outer sink fingers, nn on
+    # the inner ones. Both straps run the full length to load them alike.
+    set sink_drains [expr {$side > 0 ? {36.145 45.305} : {40.725}}]
+    foreach x [concat $sink_drains 46.345 47.925] {
+        stage1_cut $x 2.5
+    }
+    stage1_rect metal2 36.015 2.3 48.055 2.7
 
     # vss rail
     stage1_rect metal1 0 24.0 49.5 26.0
@@ -317,6 +315,13 @@ proc stage1_half {side} {
     stage1_tap psub 0.3 [expr {min($ya, $yb)}] 49.2 [expr {max($ya, $yb)}]
 }
 
+# A substrate tap strip without metal1, joined on li to a strapped one
+proc stage1_ring {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect psubdiffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect locali $x1 $y1 $x2 $y2
+}
+
 proc draw_fc_stage1 {} {
     global stage1_side
     stage1_half 1
@@ -324,15 +329,20 @@ proc draw_fc_stage1 {} {
     set stage1_side 1
 
     # vdd rail over the n-tap, one well for both halves
-    rect nwell 16.8 18.5 30.0 33.5
-    stage1_tap nsub 17.0 25.6 29.8 26.4
-    rect metal1 16.3 25.0 49.5 27.0
-    rect metal2 16.3 25.0 49.5 27.0
-    rect via1 16.5 25.2 49.3 26.8
+    rect nwell 21.0 18.5 34.2 33.5
+    stage1_tap nsub 21.2 25.6 34.0 26.4
+    rect metal1 20.5 25.0 34.2 27.0
+    rect metal2 18.0 25.0 35.5 27.0
+    rect via1 20.7 25.2 34.0 26.8
 
     # substrate tap down the left edge
     stage1_tap psub 0.35 0.6 0.95 51.4
     rect metal1 0.2 0 1.1 52.0
+
+    # tap ring round the pair and the tail, closed by the left-edge tap
+    stage1_ring 0.35 32.3 18.9 32.9
+    stage1_ring 0.35 19.1 18.9 19.7
+    stage1_ring 18.3 19.1 18.9 32.9
 
     # power-down pull on the tail
     stage1_device XMPD sky130_fd_pr__nfet_01v8 1.25 -0.63 0 w 1 l 0.15 nf 1 guard 0 botc 0
@@ -355,47 +365,67 @@ proc draw_fc_stage1 {} {
         stage1_rect metal2 0.4 [expr {$d - 0.2}] 7.19 [expr {$d + 0.2}]
     }
 
-    # Input pair, D AA BBBB AA D, every end diffusion on the tail. The dummies'
-    # gates go to the tail too, so LVS drops them as shorted.
-    stage1_device XM12 sky130_fd_pr__nfet_01v8_lvt 7.8 -2.94 0 w 5 l 0.5 nf 10 guard 0
-    foreach x {2.405 4.985 7.945 8.735 10.315 11.895 13.475 15.055 15.845} {
+    # Input pair, D D AA BBBB AA D D, every end diffusion on the tail. The
+    # dummies' gates go to the tail too, so LVS drops them as shorted.
+    stage1_device XM12 sky130_fd_pr__nfet_01v8_lvt 7.8 -2.94 0 w 5 l 0.5 nf 12 guard 0
+    foreach x {2.405 4.985 7.945 8.735 9.525 11.105 12.685 14.265 15.845 16.635 17.425} {
         stage1_cut $x 0
     }
-    stage1_rect metal2 2.275 -0.2 15.975 0.2
-    stage1_rect metal1 7.83 -2.89 8.57 -2.66
+    stage1_rect metal2 2.275 -0.2 17.555 0.2
+    stage1_rect metal1 7.83 -2.89 9.36 -2.66
     stage1_rect metal1 7.83 -2.89 8.06 -2.5
-    stage1_rect metal1 15.22 -2.89 15.96 -2.66
-    stage1_rect metal1 15.73 -2.89 15.96 -2.5
+    stage1_rect metal1 16.01 -2.89 17.54 -2.66
+    stage1_rect metal1 17.31 -2.89 17.54 -2.5
 
     # pair gates: vip from the top, vin from the bottom
-    foreach x {8.9 13.64} {
+    foreach x {9.69 14.43} {
         stage1_rect metal1 $x 2.66 [expr {$x + 1.25}] 4.75
         stage1_cut [expr {$x + 0.625}] 4.5
     }
-    stage1_rect metal2 0 4.3 14.395 4.7
+    stage1_rect metal2 0 4.3 15.185 4.7
     pin vip metal2 0 30.0 1.0 31.0
-    stage1_rect metal1 10.48 -4.75 13.31 -2.66
-    stage1_cut 11.895 -4.5
-    stage1_rect metal2 0 -4.7 12.025 -4.3
+    stage1_rect metal1 11.27 -4.75 14.1 -2.66
+    stage1_cut 12.685 -4.5
+    stage1_rect metal2 0 -4.7 12.815 -4.3
     pin vin metal2 0 21.0 1.0 22.0
+
+    # Current sinks, XMS1 and XMS2 in one diffusion A B B A: np on the outer
+    # fingers, nn in the middle, vss between. Gates on top only, so the vss
+    # fingers leave downwards on metal1.
+    stage1_device XMS12 sky130_fd_pr__nfet_01v8 36.0 -3.81 0 w 7.05 l 2 nf 4 guard 0 topc 1 botc 0
+    stage1_rect metal1 34.35 3.53 45.14 3.76
+    stage1_via metal1 metal2 34.6 3.645
+    foreach x {38.435 43.015} {
+        stage1_rect metal1 [expr {$x - 0.115}] -4.6 [expr {$x + 0.115}] -3.6
+    }
+    stage1_rect metal1 36.0 -5.5 45.45 -4.3
+    stage1_tap psub 36.0 [stage1_y -5.5] 45.45 [stage1_y -4.9]
+    stage1_rect metal1 40.6 -24.0 40.85 -4.3
+
+    # sink cascode gates joined across the centre line
+    stage1_rect metal1 46.51 -0.58 49.5 0.58
+    pin vcn metal1 48.5 25.5 49.5 26.5
+
+    # vbn: tail gate up to the edge pad, and along the top to the sink gates
+    stage1_rect metal2 34.45 3.645 34.75 15.865
+    stage1_rect metal2 4.09 15.465 34.75 15.865
+    stage1_via metal2 metal3 4.34 15.665
 
     # bias lines to the edge pads
     rect metal3 1.415 27.5 1.815 52.0
-    rect metal3 4.14 10.035 4.54 52.0
-    rect metal3 16.3 24.02 16.7 52.0
-    rect metal3 22.75 0 23.15 27.98
-    rect metal3 26.45 24.02 26.85 52.0
-    rect metal3 30.1 10.035 30.5 52.0
+    rect metal3 4.14 31.5 4.54 52.0
+    rect metal3 20.5 24.02 20.9 52.0
+    rect metal3 26.95 0 27.35 27.98
+    rect metal3 30.65 24.02 31.05 52.0
     pin pd metal3 1.115 51.0 2.115 52.0
     pin vbn metal3 3.84 51.0 4.84 52.0
     pin pdb metal3 8.5 51.0 9.5 52.0
-    pin vbp metal3 16.0 51.0 17.0 52.0
-    pin vcp metal3 26.15 51.0 27.15 52.0
-    pin vcn metal3 29.8 51.0 30.8 52.0
-    pin cmc metal3 22.45 0 23.45 1.0
+    pin vbp metal3 20.2 51.0 21.2 52.0
+    pin vcp metal3 30.35 51.0 31.35 52.0
+    pin cmc metal3 26.65 0 27.65 1.0
 
     # supply pins
-    pin vdd metal2 47.5 25.0 49.5 27.0
+    pin vdd metal2 33.5 25.0 35.5 27.0
     pin vss metal2 0 50.0 2.0 52.0
     pin vss metal2 0 0 2.0 2.0
 }
@@ -667,8 +697,9 @@ proc draw_cm_erramp {} {
     pin vss metal2 87.0 0 89.0 2.0
     pin vdd metal2 87.0 54.0 89.0 56.0
 
-    # Lag capacitors, bottom plates abutting in a 2x2 block. The rows are
-    # spread by 1.2 um for the capm spacing and the gap is filled on metal3.
+    # Lag capacitors, bottom plates abutting in a 2x2 block and tied to vdd.
+    # The rows are spread by 1.2 um for the capm spacing and the gap is
+    # filled on metal3.
     set index 1
     foreach y {3.0 28.6} {
         foreach x {0.5 26.36} {
@@ -680,13 +711,18 @@ proc draw_cm_erramp {} {
     rect metal4 0.895 27.005 24.505 28.995
     rect metal4 26.755 27.005 50.365 28.995
 
-    # top plates up to the vdd rail
+    # bottom plates up to the vdd rail
+    rect metal3 0.5 53.0 52.22 55.8
+    foreach x {5.0 15.0 30.0 45.0} {
+        via metal2 metal3 $x 55.0
+    }
+
+    # Top plates joined over the rail and taken round the bottom-plate
+    # strip to the lag node
     rect metal4 1.0 52.5 24.0 55.35
     rect metal4 27.0 52.5 50.0 55.35
-    rect metal4 1.0 54.4 50.0 55.35
-    foreach x {5.0 15.0 30.0 45.0} {
-        via metal2 metal4 $x 55.0
-    }
+    rect metal4 1.0 54.4 54.555 55.35
+    rect metal4 53.855 49.05 54.555 55.35
 
     # Mirror degeneration and lag resistors, one body each, left to right:
     # RLAG2 RLAG1 RM1B RM1A RM2A RM2B
@@ -697,9 +733,8 @@ proc draw_cm_erramp {} {
     rect metal1 59.22 48.325 62.42 50.43
     rect metal1 59.5 50.43 62.1 54.0
 
-    # lag node to the bottom plates
-    rect metal3 52.22 48.7 54.505 50.1
-    via metal1 metal3 54.205 49.4
+    # lag node
+    via metal1 metal4 54.205 49.4
 
     # mirror row: dummy, A, B, B, A, dummy
     set devices {XMD1 66.0 XMM1A 67.5 XMM2A 69.0 XMM2B 70.5 XMM1B 72.0 XMD2 73.5}
@@ -712,42 +747,43 @@ proc draw_cm_erramp {} {
     rect metal1 67.925 51.015 72.715 51.245
     rect metal1 69.7 50.81 70.94 51.85
     via metal1 metal3 70.32 51.6
-    rect nwell 65.6 47.2 77.2 56.0
-    erramp_tap nsub 66.0 54.6 76.8 55.4
+    rect nwell 65.2 47.2 75.3 56.0
+    erramp_tap nsub 66.0 54.6 74.5 55.4
 
     # mirror sources and drains
-    foreach {x y} {56.095 48.6 67.825 48.6 72.815 48.6 75.925 48.6
+    foreach {x y} {56.095 48.6 67.825 48.6 72.815 48.6 77.425 48.6
                    57.985 49.4 68.315 49.4 72.325 49.4
                    63.655 50.2 69.325 50.2 71.315 50.2} {
         erramp_cut $x $y
     }
-    rect metal2 55.965 48.4 76.055 48.8
+    rect metal2 55.965 48.4 77.555 48.8
     rect metal2 57.855 49.2 72.455 49.6
     rect metal2 63.525 50.0 71.445 50.4
 
-    # power-down pull-up on out
-    erramp_device XMPU sky130_fd_pr__pfet_01v8 75.6 47.6 w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
-    rect metal1 76.25 49.1 76.48 54.0
-    rect metal1 76.0 47.665 77.45 47.895
-    via metal1 metal2 77.2 47.78
-    rect metal2 76.95 47.58 89.0 47.98
+    # power-down pull-up on out, in a well of its own
+    erramp_device XMPU sky130_fd_pr__pfet_01v8 77.1 47.6 w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+    rect metal1 77.75 49.1 77.98 54.0
+    rect metal1 77.5 47.665 78.95 47.895
+    via metal1 metal2 78.7 47.78
+    rect metal2 78.45 47.58 89.0 47.98
+    rect nwell 76.7 47.2 78.8 56.0
+    erramp_tap nsub 77.0 54.6 78.5 55.4
     pin pdb metal2 88.0 47.28 89.0 48.28
 
-    # input pair, dummy A B B A dummy, tail diffusion shared in the middle
-    erramp_device XMED1 sky130_fd_pr__nfet_01v8 73.0 29.0 w 2.5 l 2 nf 1 guard 0 topc 1 botc 0
-    erramp_device XME12 sky130_fd_pr__nfet_01v8 76.08 29.0 w 2.5 l 2 nf 4 guard 0 topc 1 botc 0
-    erramp_device XMED2 sky130_fd_pr__nfet_01v8 86.03 29.0 w 2.5 l 2 nf 1 guard 0 topc 1 botc 0
-    foreach x {73.0 86.03} {
-        rect metal1 [expr {$x + 0.03}] 31.4 [expr {$x + 2.55}] 32.02
-    }
-    foreach x {73.145 75.435 78.515 83.095 86.175 88.465} {
+    # Input pair in one diffusion, dummy A B B A dummy: dm on the A ends, the
+    # tail shared in the middle. Each dummy has its gate and both sides on
+    # dm, so LVS drops it.
+    erramp_device XME12 sky130_fd_pr__nfet_01v8 73.79 29.0 w 2.5 l 2 nf 6 guard 0 topc 1 botc 0
+    rect metal1 73.82 31.4 74.3 32.02
+    rect metal1 87.3 31.4 87.79 32.02
+    foreach x {78.515 83.095} {
         erramp_cut $x 29.5
     }
-    rect metal2 73.015 29.3 88.595 29.7
-    foreach x {76.225 85.385} {
+    rect metal2 78.385 29.3 83.225 29.7
+    foreach x {73.935 76.225 85.385 87.675} {
         erramp_cut $x 30.3
     }
-    rect metal2 70.02 30.1 85.515 30.5
+    rect metal2 70.02 30.1 87.805 30.5
     via metal2 metal3 70.32 30.3
     rect metal3 70.12 30.3 70.52 51.6
     erramp_cut 80.805 31.1
@@ -1118,9 +1154,9 @@ proc draw_fda_core {} {
     via metal2 metal3 98.1 98.5
 
     # cmc straight down into stage 1
-    hwire metal2 92.0 93.5 91.0 0.5
-    via metal2 metal3 93.2 91.0
-    vwire metal3 93.2 91.0 65.5 0.4
+    hwire metal2 92.0 97.7 91.0 0.5
+    via metal2 metal3 97.4 91.0
+    vwire metal3 97.4 91.0 65.5 0.4
 
     # vref and vbn leave downwards beside cmc; vbn crosses the sense wire on
     # metal3, a bias line on a quiet node.
@@ -1159,14 +1195,19 @@ proc draw_fda_core {} {
     via metal2 metal3 191.5 6.25
 
     # stage 1 bias pads down to the bottom edge, joined to their tracks
-    foreach {name x} {pd 71.865 vbn 74.59 vbp 86.75 vcp 96.9 vcn 100.55} {
+    foreach {name x} {pd 71.865 vbn 74.59 vbp 90.95 vcp 101.1} {
         vwire metal3 $x 14.5 0 0.4
         pin $name metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
     }
-    foreach {x y end} {71.865 5.25 190.8 86.75 6.25 191.8 74.59 7.25 189.8} {
+    foreach {x y end} {71.865 5.25 190.8 90.95 6.25 191.8 74.59 7.25 189.8} {
         via metal2 metal3 $x $y
         hwire metal2 [expr {$x - 0.3}] $end $y 0.5
     }
+    via metal1 metal2 119.25 40.0
+    hwire metal2 119.0 121.8 40.0 0.5
+    via metal2 metal3 121.5 40.0
+    vwire metal3 121.5 40.0 0 0.4
+    pin vcn metal3 121.3 0 121.7 1.0
     pin pdb metal3 187.3 0 187.7 1.0
     pin vocm metal3 188.3 0 188.7 1.0
 
