@@ -132,8 +132,10 @@ proc draw_fb_network {} {
     pin inp metal2 0 [expr {$y(5) - 0.6}] 1.2 [expr {$y(5) + 0.6}]
     pin inn metal2 0 [expr {$y(6) - 0.6}] 1.2 [expr {$y(6) + 0.6}]
 
-    # East columns: fp2, fn2, sp, sn
-    set columns [list 52.2 {3 7} 53.0 {4 8} 53.8 {5 9} 54.6 {6 10}]
+    # East columns: fp2, fn2, sp, sn. The Rfn string runs from row 10 down,
+    # so the array's connections are the mirror image of each other about its
+    # centre line, p for n.
+    set columns [list 52.2 {3 7} 53.0 {4 8} 53.8 {5 9} 54.6 {2 6}]
     foreach {track rows} $columns {
         foreach row $rows {
             fb_network_stub $east $track $y($row)
@@ -141,34 +143,25 @@ proc draw_fb_network {} {
     }
     rect metal2 51.95 $y(3) 52.45 $y(7)
     rect metal2 52.75 $y(4) 53.25 $y(8)
-    rect metal2 53.55 [expr {$y(4) - 0.25}] 54.05 $y(9)
-    rect metal2 54.35 $y(6) 54.85 $y(10)
 
-    # Summing nodes out on the east edge, sp level with row 4 and sn with row 7
-    rect metal2 53.8 [expr {$y(4) - 0.25}] [expr {$width - 1.2}] [expr {$y(4) + 0.25}]
-    rect metal2 54.6 [expr {$y(7) - 0.25}] [expr {$width - 1.2}] [expr {$y(7) + 0.25}]
-    pin sp metal2 [expr {$width - 1.2}] [expr {$y(4) - 0.6}] $width [expr {$y(4) + 0.6}]
-    pin sn metal2 [expr {$width - 1.2}] [expr {$y(7) - 0.6}] $width [expr {$y(7) + 0.6}]
+    # summing nodes, sp out the top edge and sn out the bottom
+    rect metal2 53.55 [expr {$y(5) - 0.25}] 54.05 $height
+    pin sp metal2 53.3 [expr {$height - 1.0}] 54.3 $height
+    rect metal2 54.35 0 54.85 [expr {$y(6) + 0.25}]
+    pin sn metal2 54.1 0 55.1 1.0
 
-    # Both outputs leave the bottom edge, outn on metal2 and outp beside it on
-    # metal3, so that neither runs past the summing nodes.
-    set out_track 56.7
-    fb_network_stub $east $out_track $y(1)
-    rect metal2 56.2 0 57.2 $y(1)
-    pin outn metal2 56.2 0 57.2 1.0
-
-    rect metal1 $east [expr {$y(2) - 0.25}] $out_track [expr {$y(2) + 0.25}]
-    via metal1 metal3 $out_track $y(2)
-    rect metal3 [expr {$out_track - 0.35}] [expr {$y(2) - 0.35}] $width [expr {$y(2) + 0.35}]
-    rect metal3 57.45 0 $width [expr {$y(2) + 0.35}]
-    pin outp metal3 57.45 0 $width 1.0
+    # outputs out the east edge, outp level with row 10 and outn with row 1
+    foreach {name row} {outp 10 outn 1} {
+        fb_network_stub $east 57.2 $y($row)
+        pin $name metal2 57.05 [expr {$y($row) - 0.6}] $width [expr {$y($row) + 0.6}]
+    }
 }
 
 # fc_stage1: folded cascode first stage
 
-# Heights are given as d, the distance from the centre line y = 26. The p half
+# Heights are given as d, the distance from the centre line y = 17. The p half
 # (fp, o1p) is drawn above it, and the n half is its reflection.
-set stage1_centre 26.0
+set stage1_centre 17.0
 set stage1_side 1
 
 proc stage1_y {d} {
@@ -307,11 +300,11 @@ proc stage1_half {side} {
     stage1_rect metal2 36.015 2.3 48.055 2.7
 
     # vss rail
-    stage1_rect metal1 0 24.0 49.5 26.0
-    stage1_rect metal2 0 24.0 49.5 26.0
-    stage1_rect via1 0.2 24.2 49.3 25.8
-    set ya [stage1_y 24.6]
-    set yb [stage1_y 25.4]
+    stage1_rect metal1 0 15.0 49.5 17.0
+    stage1_rect metal2 0 15.0 49.5 17.0
+    stage1_rect via1 0.2 15.2 49.3 16.8
+    set ya [stage1_y 15.6]
+    set yb [stage1_y 16.4]
     stage1_tap psub 0.3 [expr {min($ya, $yb)}] 49.2 [expr {max($ya, $yb)}]
 }
 
@@ -329,20 +322,20 @@ proc draw_fc_stage1 {} {
     set stage1_side 1
 
     # vdd rail over the n-tap, one well for both halves
-    rect nwell 21.0 18.5 34.2 33.5
-    stage1_tap nsub 21.2 25.6 34.0 26.4
-    rect metal1 20.5 25.0 34.2 27.0
-    rect metal2 18.0 25.0 35.5 27.0
-    rect via1 20.7 25.2 34.0 26.8
+    rect nwell 21.0 9.5 34.2 24.5
+    stage1_tap nsub 21.2 16.6 34.0 17.4
+    rect metal1 20.5 16.0 34.2 18.0
+    rect metal2 18.0 16.0 35.5 18.0
+    rect via1 20.7 16.2 34.0 17.8
 
     # substrate tap down the left edge
-    stage1_tap psub 0.35 0.6 0.95 51.4
-    rect metal1 0.2 0 1.1 52.0
+    stage1_tap psub 0.35 0.6 0.95 33.4
+    rect metal1 0.2 0 1.1 34.0
 
     # tap ring round the pair and the tail, closed by the left-edge tap
-    stage1_ring 0.35 32.3 18.9 32.9
-    stage1_ring 0.35 19.1 18.9 19.7
-    stage1_ring 18.3 19.1 18.9 32.9
+    stage1_ring 0.35 23.3 18.9 23.9
+    stage1_ring 0.35 10.1 18.9 10.7
+    stage1_ring 18.3 10.1 18.9 23.9
 
     # power-down pull on the tail
     stage1_device XMPD sky130_fd_pr__nfet_01v8 1.25 -0.63 0 w 1 l 0.15 nf 1 guard 0 botc 0
@@ -356,8 +349,8 @@ proc draw_fc_stage1 {} {
     stage1_rect metal1 2.57 5.16 6.11 5.39
     stage1_rect metal1 4.09 5.16 4.59 6.0
     stage1_via metal1 metal3 4.34 5.75
-    stage1_tap psub 6.76 23.2 7.36 28.8
-    rect metal1 6.76 23.2 7.36 28.8
+    stage1_tap psub 6.76 14.2 7.36 19.8
+    rect metal1 6.76 14.2 7.36 19.8
     foreach d {2.5 -2.5} {
         foreach x {0.65 3.695 6.275 7.06} {
             stage1_cut $x $d
@@ -377,17 +370,17 @@ proc draw_fc_stage1 {} {
     stage1_rect metal1 16.01 -2.89 17.54 -2.66
     stage1_rect metal1 17.31 -2.89 17.54 -2.5
 
-    # pair gates: vip from the top, vin from the bottom
+    # pair gates: vip from the top, vin from the bottom, the straps of equal length
     foreach x {9.69 14.43} {
         stage1_rect metal1 $x 2.66 [expr {$x + 1.25}] 4.75
         stage1_cut [expr {$x + 0.625}] 4.5
     }
     stage1_rect metal2 0 4.3 15.185 4.7
-    pin vip metal2 0 30.0 1.0 31.0
+    pin vip metal2 0 21.0 1.0 22.0
     stage1_rect metal1 11.27 -4.75 14.1 -2.66
     stage1_cut 12.685 -4.5
-    stage1_rect metal2 0 -4.7 12.815 -4.3
-    pin vin metal2 0 21.0 1.0 22.0
+    stage1_rect metal2 0 -4.7 15.185 -4.3
+    pin vin metal2 0 12.0 1.0 13.0
 
     # Current sinks, XMS1 and XMS2 in one diffusion A B B A: np on the outer
     # fingers, nn in the middle, vss between. Gates on top only, so the vss
@@ -400,33 +393,32 @@ proc draw_fc_stage1 {} {
     }
     stage1_rect metal1 36.0 -5.5 45.45 -4.3
     stage1_tap psub 36.0 [stage1_y -5.5] 45.45 [stage1_y -4.9]
-    stage1_rect metal1 40.6 -24.0 40.85 -4.3
+    stage1_rect metal1 40.6 -15.0 40.85 -4.3
 
     # sink cascode gates joined across the centre line
     stage1_rect metal1 46.51 -0.58 49.5 0.58
-    pin vcn metal1 48.5 25.5 49.5 26.5
+    pin vcn metal1 48.5 16.5 49.5 17.5
 
     # vbn: tail gate up to the edge pad, and along the top to the sink gates
-    stage1_rect metal2 34.45 3.645 34.75 15.865
-    stage1_rect metal2 4.09 15.465 34.75 15.865
-    stage1_via metal2 metal3 4.34 15.665
+    stage1_rect metal2 34.45 3.645 34.75 12.8
+    stage1_rect metal2 4.09 12.4 34.75 12.8
+    stage1_via metal2 metal3 4.34 12.6
 
     # bias lines to the edge pads
-    rect metal3 1.415 27.5 1.815 52.0
-    rect metal3 4.14 31.5 4.54 52.0
-    rect metal3 20.5 24.02 20.9 52.0
-    rect metal3 26.95 0 27.35 27.98
-    rect metal3 30.65 24.02 31.05 52.0
-    pin pd metal3 1.115 51.0 2.115 52.0
-    pin vbn metal3 3.84 51.0 4.84 52.0
-    pin pdb metal3 8.5 51.0 9.5 52.0
-    pin vbp metal3 20.2 51.0 21.2 52.0
-    pin vcp metal3 30.35 51.0 31.35 52.0
+    rect metal3 1.415 18.5 1.815 34.0
+    rect metal3 4.14 22.5 4.54 34.0
+    rect metal3 20.5 15.02 20.9 34.0
+    rect metal3 26.95 0 27.35 18.98
+    rect metal3 30.65 15.02 31.05 34.0
+    pin pd metal3 1.115 33.0 2.115 34.0
+    pin vbn metal3 3.84 33.0 4.84 34.0
+    pin vbp metal3 20.2 33.0 21.2 34.0
+    pin vcp metal3 30.35 33.0 31.35 34.0
     pin cmc metal3 26.65 0 27.65 1.0
 
     # supply pins
-    pin vdd metal2 33.5 25.0 35.5 27.0
-    pin vss metal2 0 50.0 2.0 52.0
+    pin vdd metal2 33.5 16.0 35.5 18.0
+    pin vss metal2 0 32.0 2.0 34.0
     pin vss metal2 0 0 2.0 2.0
 }
 
@@ -590,77 +582,89 @@ proc detector_stub {x1 x2 y} {
 }
 
 proc draw_cm_detector {} {
-    set width 164.33
-    set height 41.2
+    set width 64.33
+    set height 49.8
     set left 3.3
     set bottom 0.735
-    set right [expr {$left + 155.82}]
-    for {set row 0} {$row < 8} {incr row} {
+    set right [expr {$left + 55.82}]
+    for {set row 0} {$row < 20} {incr row} {
         set y($row) [expr {$bottom + 1.005 + $row * 0.83}]
     }
     set west [expr {$left + 1.9}]
     set east [expr {$right - 1.9}]
 
-    # Strips, bottom to top: D R1a R2a R2b R1b R1c R2c D
+    # Each resistor is nine 50 um strips in series, R1 on the A rows and R2 on
+    # the B rows of D A B B A ... A B D. R1 runs up from row 1 and R2 from
+    # row 2, both ending on the east side at rows 17 and 18.
     device_at strips sky130_fd_pr__res_high_po_0p35 $left $bottom {{clockwise 90}} \
-        w 0.35 l 150 nx 8 guard 1
+        w 0.35 l 50 nx 20 guard 1
 
-    strip_array_edges $left $right $bottom $width [list $y(0) $y(7)] 0.15 4.0
+    strip_array_edges $left $right $bottom $width [list $y(0) $y(19)] 0.15 4.0
 
-    # Neighbouring ends joined at the contacts: r1b west, r2a east
-    foreach {x low high} [list $west 4 5 $east 2 3] {
+    # Neighbouring ends joined at the contacts: R1 on the west, R2 and out on the east
+    foreach {x low} [list $west 4 $west 8 $west 12 $west 16 \
+                         $east 2 $east 6 $east 10 $east 14 $east 17] {
+        set high [expr {$low + 1}]
         rect metal1 [expr {$x - 0.3}] [expr {$y($low) - 0.125}] [expr {$x + 0.3}] [expr {$y($high) + 0.125}]
     }
 
-    # r2b west and r1a east, outside the guard ring
-    foreach {x1 x2 low high} [list $west 2.4 3 6 $east 160.0 1 4] {
+    # R2 west and R1 east, four rows apart, outside the guard ring
+    foreach {x1 x2 low} [list $west 2.4 3 $west 2.4 7 $west 2.4 11 $west 2.4 15 \
+                             $east 60.0 1 $east 60.0 5 $east 60.0 9 $east 60.0 13] {
+        set high [expr {$low + 3}]
         detector_stub $x1 $x2 $y($low)
         detector_stub $x1 $x2 $y($high)
         rect metal1 [expr {$x2 - 0.25}] $y($low) [expr {$x2 + 0.25}] $y($high)
     }
 
-    # MIMs, top plates facing each other. C1 is mirrored so that its
-    # bottom-plate via strip goes to the far side.
-    set mim_bottom 11.3
-    set c1_left 104.11
-    set c2_left 134.97
+    # MIMs above the strips, top plates facing each other. C1 is mirrored so
+    # that its bottom-plate via strip goes to the far side.
+    set mim_bottom 21.9
+    set c1_left 4.14
+    set c2_left 35.0
     device_at c1 sky130_fd_pr__cap_mim_m3_1 $c1_left $mim_bottom sideways w 27 l 27
     device_at c2 sky130_fd_pr__cap_mim_m3_1 $c2_left $mim_bottom {} w 27 l 27
     set mim_top [expr {$mim_bottom + 27.4}]
 
-    # out, from the R1c and R2c ends up to the top plates. The metal3 pin
+    # out, from the last R1 and R2 ends up to the top plates. The metal3 pin
     # stays 1.2 um below the bottom plates (capm.2b_a, capm.11).
-    set out_x 161.0
-    set out_y 9.5
-    rect metal1 $east [expr {$y(5) - 0.125}] [expr {$out_x + 0.25}] [expr {$y(6) + 0.125}]
-    rect metal1 [expr {$out_x - 0.25}] $y(6) [expr {$out_x + 0.25}] $out_y
+    set out_x 61.0
+    set out_y 20.2
+    rect metal1 $east [expr {$y(17) - 0.125}] [expr {$out_x + 0.25}] [expr {$y(18) + 0.125}]
+    rect metal1 [expr {$out_x - 0.25}] $y(17) [expr {$out_x + 0.25}] $out_y
     via metal1 metal4 $out_x $out_y
-    rect metal3 $out_x 9.25 [expr {$width - 1.2}] 9.75
-    pin out metal3 [expr {$width - 1.2}] 9.0 $width 10.0
+    rect metal3 $out_x [expr {$out_y - 0.25}] [expr {$width - 1.2}] [expr {$out_y + 0.25}]
+    pin out metal3 [expr {$width - 1.2}] [expr {$out_y - 0.5}] $width [expr {$out_y + 0.5}]
     rect metal4 [expr {$out_x - 0.35}] $out_y [expr {$out_x + 0.35}] [expr {$mim_bottom + 1.0}]
 
     # top plates joined across the gap
-    rect metal4 [expr {$c2_left - 3.0}] 24.0 [expr {$c2_left + 1.0}] 26.0
+    rect metal4 [expr {$c2_left - 3.0}] [expr {$mim_bottom + 12.7}] [expr {$c2_left + 1.0}] [expr {$mim_bottom + 14.7}]
 
-    # inp: west end of R1a to its pin and along the top of the strips to the C1 bottom plate
-    set inp_y 9.5
+    # inp: west end of row 1 to its pin and over the strips to the C1 bottom plate
+    set inp_y 19.6
+    set c1_tap [expr {$c1_left + 5.89}]
     detector_stub $west 0.6 $y(1)
     via metal1 metal2 0.6 $y(1)
     pin inp metal2 0 [expr {$y(1) - 0.5}] 1.2 [expr {$y(1) + 0.5}]
     rect metal2 0.35 $y(1) 0.85 $inp_y
-    rect metal2 0.35 [expr {$inp_y - 0.25}] 110.0 [expr {$inp_y + 0.25}]
-    via metal2 metal3 110.0 $inp_y
-    rect metal3 109.7 $inp_y 110.3 [expr {$mim_bottom + 0.5}]
+    rect metal2 0.35 [expr {$inp_y - 0.25}] $c1_tap [expr {$inp_y + 0.25}]
+    via metal2 metal3 $c1_tap $inp_y
+    rect metal3 [expr {$c1_tap - 0.3}] $inp_y [expr {$c1_tap + 0.3}] [expr {$mim_bottom + 0.5}]
 
-    # inn: west end of R2a up the west side and along the top edge to the C2 bottom plate
-    set inn_y [expr {$height - 0.5}]
+    # Inn: west end of row 2 up the west side and under C1 to the C2 bottom
+    # plate. Its pin sits higher than inp's by the rise between the two
+    # output routes of fda_core, so that both routes have the same length.
+    set inn_y 20.8
+    set inn_pin 28.0
+    set c2_tap [expr {$c2_left + 1.5}]
     detector_stub $west 1.6 $y(2)
-    rect metal1 1.35 [expr {$y(2) - 0.25}] 1.85 $inn_y
+    rect metal1 1.35 [expr {$y(2) - 0.25}] 1.85 [expr {max($inn_y, $inn_pin)}]
     via metal1 metal2 1.6 $inn_y
-    pin inn metal2 0 [expr {$height - 1.0}] 1.2 $height
-    rect metal2 0 [expr {$inn_y - 0.25}] 150.0 [expr {$inn_y + 0.25}]
-    via metal2 metal3 150.0 $inn_y
-    rect metal3 149.7 [expr {$mim_top - 0.5}] 150.3 $inn_y
+    via metal1 metal3 1.6 $inn_pin
+    pin inn metal3 0 [expr {$inn_pin - 0.5}] 1.95 [expr {$inn_pin + 0.5}]
+    rect metal2 1.35 [expr {$inn_y - 0.25}] $c2_tap [expr {$inn_y + 0.25}]
+    via metal2 metal3 $c2_tap $inn_y
+    rect metal3 [expr {$c2_tap - 0.3}] $inn_y [expr {$c2_tap + 0.3}] [expr {$mim_bottom + 0.5}]
 }
 
 # cm_erramp: common-mode error amplifier with its lag network
@@ -793,6 +797,10 @@ proc draw_cm_erramp {} {
     rect metal2 74.9 30.9 75.3 48.8
     rect metal2 74.9 39.8 89.0 40.2
     pin out metal2 88.0 39.5 89.0 40.5
+
+    # second exit for out through the vdd rail, beside the lag resistors
+    via metal2 metal3 56.5 48.6
+    rect metal3 56.3 48.3 56.7 56.0
 
     # vs on the middle fingers, vref on the outer ones
     rect metal1 78.68 31.79 82.93 32.02
@@ -1127,142 +1135,166 @@ proc vwire {layer x y1 y2 w} {
 }
 
 proc draw_fda_core {} {
-    # Row one holds the signal path, row two the error amplifier and the
-    # detector. Stage 1 and stage 2 are turned upside down so that sp sits
-    # below sn like the feedback array's pins, and cmc leaves stage 1 towards
-    # the error amplifier. The error amplifier is turned over so that its vs pin
-    # is the highest one that leaves downwards, and no wire crosses sense.
-    place fb_network 7.0 27.3
-    place fc_stage1 70.25 14.0 upsidedown
-    place cs_stage2 124.75 9.68 upsidedown
-    place cm_erramp 3.4 75.0 upsidedown
-    place cm_detector 97.5 89.0 sideways
-
-    # summing nodes
-    foreach {from to jog} {37.13 35.5 67.5 42.8 44.5 67.5} {
-        hwire metal2 64.65 $jog $from 0.6
-        vwire metal2 $jog $from $to 0.6
-        hwire metal2 [expr {$jog - 0.3}] 70.75 $to 0.6
-    }
+    # The signal path runs along the centre line y = 42.5: stage 1, stage 2
+    # and the feedback array, all turned upside down so that the p side lies
+    # below the line. The feedback array sits beside stage 2, so its output
+    # ends reach the right edge directly. The error amplifier and the detector
+    # lie above, the error amplifier over stage 1 so that cmc drops straight
+    # in, and the detector beside it so that sense is a short wire.
+    place fc_stage1 8.0 25.5 upsidedown
+    place cs_stage2 62.5 12.0 upsidedown
+    place fb_network 127.5 29.565 upsidedown
+    place cm_erramp 3.5 80.0 upsidedown
+    place cm_detector 106.0 83.3 sideways
 
     # stage 1 outputs straight across to stage 2
-    hwire metal2 119.5 125.2 27.0 0.6
-    hwire metal2 119.5 125.2 53.1 0.6
+    hwire metal2 57.2 62.8 29.41 0.6
+    hwire metal2 57.2 62.8 55.59 0.6
+
+    # Summing nodes: sp along the bottom channel and sn along the top one,
+    # mirror images of each other, each between a vss shield and stage 2's
+    # vdd rail.
+    foreach {from channel to x} {181.3 8.5 38.0 181.3 182.1 76.5 47.0 182.1} {
+        set end [expr {$from == 181.3 ? 30.065 : 54.665}]
+        via metal2 metal3 $x $end
+        vwire metal3 $x $end $channel 0.6
+        via metal2 metal3 $x $channel
+        hwire metal2 5.0 [expr {$x + 0.3}] $channel 0.6
+        via metal2 metal3 5.0 $channel
+        vwire metal3 5.0 $channel $to 0.6
+        via metal2 metal3 5.0 $to
+        hwire metal2 4.7 8.5 $to 0.6
+    }
+
+    # inputs from the left edge to the feedback array's west end
+    foreach {name channel x to} {inp 10.0 126.0 43.445 inn 75.0 127.0 41.555} {
+        hwire metal2 0 [expr {$x + 0.3}] $channel 0.6
+        pin $name metal2 0 [expr {$channel - 0.6}] 1.2 [expr {$channel + 0.6}]
+        via metal2 metal3 $x $channel
+        vwire metal3 $x $channel $to 0.6
+        via metal2 metal3 $x $to
+        hwire metal2 [expr {$x - 0.3}] 128.0 $to 0.6
+    }
+
+    # shields
+    foreach y {6.9 78.1} {
+        hwire metal2 0.8 183.0 $y 0.8
+    }
+    foreach x {3.5 183.0} {
+        via metal1 metal2 $x 6.9
+        vwire metal1 $x 1.0 6.9 0.5
+    }
+    via metal2 metal4 1.3 78.1
+
+    # Outputs: outp and outn leave the feedback array's east end, run to
+    # their pins beside aop and aon, and up to the detector, whose inn pin
+    # sits higher than inp's so that both routes have the same length.
+    hwire metal2 185.5 189.4 33.995 1.0
+    via metal2 metal3 189.0 33.995
+    vwire metal3 189.0 22.755 85.87 0.8
+    hwire metal2 188.6 191.0 22.755 1.2
+    via metal2 metal3 189.0 22.755
+    pin outp metal2 189.8 22.155 191.0 23.355
+    hwire metal2 169.13 189.4 85.87 1.0
+    via metal2 metal3 189.0 85.87
+
+    hwire metal2 185.5 187.4 51.005 1.0
+    via metal2 metal3 187.0 51.005
+    vwire metal3 187.0 51.005 111.3 0.8
+    hwire metal2 186.6 191.0 62.245 1.2
+    via metal2 metal3 187.0 62.245
+    pin outn metal2 189.8 61.645 191.0 62.845
+    hwire metal3 168.38 187.4 111.3 1.0
+
+    # aop and aon straight out to the right edge, past the feedback array
+    hwire metal2 122.4 191.0 20.355 1.2
+    hwire metal2 122.4 191.0 64.645 1.2
+    pin aop metal2 189.8 19.755 191.0 20.955
+    pin aon metal2 189.8 64.045 191.0 65.245
 
     # sense, the only wire between the error amplifier and the detector
-    hwire metal2 92.0 98.1 98.5 0.6
-    via metal2 metal3 98.1 98.5
+    hwire metal2 92.0 106.9 103.5 0.6
+    via metal2 metal3 106.6 103.5
 
-    # cmc straight down into stage 1
-    hwire metal2 92.0 97.7 91.0 0.5
-    via metal2 metal3 97.4 91.0
-    vwire metal3 97.4 91.0 65.5 0.4
+    # cmc leaves the error amplifier's lower edge and drops into stage 1
+    vwire metal3 60.0 80.2 60.5 0.4
+    hwire metal3 34.95 60.2 60.5 0.4
+    vwire metal3 35.15 60.5 59.0 0.4
 
-    # vref and vbn leave downwards beside cmc; vbn crosses the sense wire on
-    # metal3, a bias line on a quiet node.
-    hwire metal2 92.0 95.1 97.7 0.5
-    via metal2 metal3 94.8 97.7
-    vwire metal3 94.8 97.7 72.5 0.4
-    via metal2 metal3 94.8 72.5
-    hwire metal2 94.5 188.8 72.5 0.5
-    hwire metal2 92.0 96.3 108.7 0.5
-    via metal2 metal3 96.0 108.7
-    vwire metal3 96.0 108.7 73.5 0.4
-    via metal2 metal3 96.0 73.5
-    hwire metal2 95.7 189.8 73.5 0.5
+    # Error amplifier bias pins out into the gap, then down over stage 2
+    # between its Miller capacitors and its loads to the bottom edge
+    via metal2 metal3 92.0 102.7
+    vwire metal3 92.0 102.7 86.0 0.4
+    via metal2 metal3 92.0 86.0
+    hwire metal2 91.7 99.8 86.0 0.5
+    via metal2 metal3 99.5 86.0
+    vwire metal3 99.5 86.0 0 0.4
+    pin vocm metal3 99.0 0 100.0 1.0
+    hwire metal2 92.0 101.3 113.7 0.5
+    via metal2 metal3 101.0 113.7
+    vwire metal3 101.0 113.7 4.2 0.4
+    hwire metal2 92.0 102.8 88.22 0.5
+    via metal2 metal3 102.5 88.22
+    vwire metal3 102.5 88.22 0 0.4
+    pin pdb metal3 102.0 0 103.0 1.0
 
-    # pdb runs under the detector to the bias column
-    hwire metal2 92.0 187.8 83.22 0.5
-
-    # bias column right of stage 2: pdb, vref, vbn, pd, vbp
-    via metal2 metal3 187.5 83.22
-    vwire metal3 187.5 83.22 0 0.4
-    via metal2 metal3 188.5 72.5
-    vwire metal3 188.5 72.5 0 0.4
-    via metal2 metal3 189.5 73.5
-    vwire metal3 189.5 73.5 7.25 0.4
-    via metal2 metal3 189.5 7.25
-    hwire metal2 184.5 187.8 35.8 0.6
-    via metal2 metal3 187.5 35.8
-    hwire metal2 184.5 190.8 40.18 0.5
-    via metal2 metal3 190.5 40.18
-    vwire metal3 190.5 40.18 5.25 0.4
-    via metal2 metal3 190.5 5.25
-    via metal2 metal3 184.15 37.78
-    hwire metal2 183.85 191.8 37.78 0.5
-    via metal2 metal3 191.5 37.78
-    vwire metal3 191.5 37.78 6.25 0.4
-    via metal2 metal3 191.5 6.25
-
-    # stage 1 bias pads down to the bottom edge, joined to their tracks
-    foreach {name x} {pd 71.865 vbn 74.59 vbp 90.95 vcp 101.1} {
-        vwire metal3 $x 14.5 0 0.4
-        pin $name metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
-    }
-    foreach {x y end} {71.865 5.25 190.8 90.95 6.25 191.8 74.59 7.25 189.8} {
+    # stage 2 bias pins down the gap beside the feedback array: vbp, pd, pdb
+    hwire metal3 122.4 123.2 40.1 0.6
+    vwire metal3 123.0 40.1 0 0.4
+    foreach {y x} {42.5 124.0 38.1 125.0} {
+        hwire metal2 122.4 [expr {$x + 0.3}] $y 0.5
         via metal2 metal3 $x $y
-        hwire metal2 [expr {$x - 0.3}] $end $y 0.5
+        vwire metal3 $x $y 0 0.4
     }
-    via metal1 metal2 119.25 40.0
-    hwire metal2 119.0 121.8 40.0 0.5
-    via metal2 metal3 121.5 40.0
-    vwire metal3 121.5 40.0 0 0.4
-    pin vcn metal3 121.3 0 121.7 1.0
-    pin pdb metal3 187.3 0 187.7 1.0
-    pin vocm metal3 188.3 0 188.7 1.0
 
-    # Outputs: the feedback array's ends run along the bottom to the detector.
-    # outn takes the outer track so the two never cross.
-    vwire metal2 63.7 27.8 2.5 1.0
-    hwire metal2 63.2 265.9 2.5 1.0
-    vwire metal3 64.85 27.8 4.0 0.8
-    via metal2 metal3 64.85 4.0
-    hwire metal2 64.55 263.9 4.0 1.0
-    via metal2 metal3 263.5 4.0
-    vwire metal3 263.5 4.0 91.57 0.8
-    hwire metal2 260.63 263.9 91.57 1.0
-    via metal2 metal3 263.5 91.57
-    via metal2 metal3 265.5 2.5
-    vwire metal3 265.5 2.5 129.7 0.8
-    hwire metal2 260.63 265.9 129.7 1.0
-    via metal2 metal3 265.5 129.7
-    pin outp metal3 263.1 8.0 263.9 9.0
-    pin outn metal3 265.1 8.0 265.9 9.0
-    pin aop metal2 183.55 17.435 184.75 18.635
-    pin aon metal2 183.55 61.725 184.75 62.925
+    # stage 1 bias pads straight down to the bottom edge
+    foreach {name x} {pd 9.615 vbn 12.34 vbp 28.7 vcp 38.85} {
+        vwire metal3 $x 26.0 0 0.4
+        pin $name metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
+    }
+    hwire metal1 57.2 58.6 42.5 0.6
+    via metal1 metal3 58.3 42.5
+    vwire metal3 58.3 42.5 0 0.4
+    pin vcn metal3 57.8 0 58.8 1.0
 
-    # inputs out to the left edge
-    hwire metal2 0 8.2 39.02 1.2
-    hwire metal2 0 8.2 40.91 1.2
-    pin inp metal2 0 38.42 1.2 39.62
-    pin inn metal2 0 40.31 1.2 41.51
+    # bias tracks along the bottom edge: pd, vbp, vbn, pdb
+    foreach {y x1 x2} {2.6 9.615 124.0 3.4 28.7 123.0 4.2 12.34 101.0 5.0 102.5 125.0} {
+        hwire metal2 [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] $y 0.4
+        via metal2 metal3 $x1 $y
+        via metal2 metal3 $x2 $y
+    }
 
-    # vss: bottom rail, a metal4 column up the left edge to the error
-    # amplifier's rail, the feedback array's rail into stage 1's tap strip,
-    # and a metal1 strap from the detector through stage 2's centre rail
-    rect metal1 0 0 266.0 2.0
-    pin vss metal1 3.0 0 6.0 2.0
-    vwire metal4 1.3 0.2 130.5 1.6
+    # vss: a metal4 strap up the left edge, the bottom rail, stage 1's tap
+    # column and the error amplifier's rail to the strap, stage 2's centre
+    # rail down to the bottom rail, the feedback array's rail into stage 2's,
+    # and the detector's ring down to the top shield
+    pin vss metal4 0.3 0 2.3 136.0
+    rect metal1 0 0 191.0 2.0
     via metal1 metal4 1.3 1.0
-    hwire metal1 0.5 70.6 28.3 2.0
-    via metal1 metal4 1.3 28.3
-    hwire metal4 0.5 80.0 130.0 1.0
-    foreach x {63.4 78.4} {
-        via metal2 metal4 $x 130.0
+    foreach y {26.5 58.5} {
+        hwire metal1 0.8 9.1 $y 1.0
+        via metal1 metal4 1.3 $y
     }
-    vwire metal1 70.9 14.5 0 0.9
-    vwire metal1 196.0 90.0 0 2.0
-    hwire metal1 184.5 196.0 40.18 3.0
+    hwire metal2 0.8 5.5 135.0 1.0
+    via metal2 metal4 1.3 135.0
+    hwire metal1 59.5 62.8 42.5 2.0
+    vwire metal1 59.75 42.5 1.0 0.5
+    hwire metal1 122.4 127.35 42.5 1.0
+    vwire metal1 127.1 42.5 54.165 0.5
+    hwire metal1 126.85 128.0 54.165 1.0
+    via metal1 metal2 108.0 78.1
+    vwire metal1 108.0 78.1 84.3 0.5
 
-    # vdd: a metal4 strap from the error amplifier's rail through stage 1's
-    # centre rail to the bottom bus, and stage 2's rails down to it
-    rect metal4 3.0 3.0 200.0 5.0
-    pin vdd metal4 3.0 3.0 6.0 5.0
-    vwire metal4 89.75 76.0 3.0 2.0
-    via metal2 metal4 89.75 76.0
-    via metal2 metal4 89.75 40.0
-    via metal3 metal4 166.85 11.18
-    vwire metal4 166.85 11.18 3.0 1.0
+    # vdd: a metal4 strap from edge to edge through the detector's west
+    # margin and the feedback array, a metal4 bar along the centre line into
+    # stage 1's and stage 2's rails, and the error amplifier's rail along its
+    # lower edge
+    pin vdd metal4 167.33 0 169.33 136.0
+    hwire metal4 26.5 169.33 42.5 2.0
+    via metal2 metal4 27.5 42.5
+    via metal3 metal4 104.6 42.5
+    hwire metal2 92.0 169.33 81.0 0.5
+    via metal2 metal4 168.33 81.0
 }
 
 # kasadcdriver top level: core, bias block, supply ring and shield
