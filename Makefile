@@ -22,15 +22,16 @@ build/model/kasadcdriver.osdi: model/kasadcdriver.va
 .PHONY: all views gds lef integration antenna model test pytest signoff oneoff r6-source crossings schematic mismatch layout-png plots clean
 
 # The script runs in an empty folder: Magic reads a stale .mag in place of drawing it.
+# One Magic run per cell: a second gds write in one session drops the rpm implant.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := fda_core bias_pd kasadcdriver
 gds:
 	rm -rf build/gds
 	mkdir -p build/gds
-	cd build/gds && $(MAGIC) ../../layout/kasadcdriver.tcl < /dev/null > magic.log 2>&1 \
-		|| { tail -20 magic.log; exit 1; }
 	for cell in $(DRAWN); do \
-		test -s build/gds/$$cell.gds || { tail -20 build/gds/magic.log; echo "error: no $$cell.gds"; exit 1; }; \
+		(cd build/gds && CELL=$$cell $(MAGIC) ../../layout/kasadcdriver.tcl < /dev/null > $$cell.log 2>&1) \
+			|| { tail -20 build/gds/$$cell.log; exit 1; }; \
+		test -s build/gds/$$cell.gds || { tail -20 build/gds/$$cell.log; echo "error: no $$cell.gds"; exit 1; }; \
 	done
 
 # the macro's LEF abstract

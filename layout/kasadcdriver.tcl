@@ -1,4 +1,5 @@
-# kasadcdriver: drawn cells, each written as CELL.gds into the current folder
+# kasadcdriver: drawn cells; the cell named by the environment's CELL is written as CELL.gds
+# into the current folder
 
 # drawing helpers
 
@@ -1308,7 +1309,12 @@ proc port_of {cell name} {
     set scale [cif scale out]
     set rect [lmap value [box values] {expr {$value * $scale}}]
     select area
-    set layer [lindex [lindex [what -list] 1] 0 1]
+    # the box may hold other labels too: take the layer of the one named
+    set layer ""
+    foreach label [lindex [what -list] 1] {
+        if {[lindex $label 0] eq $name} { set layer [lindex $label 1] }
+    }
+    if {$layer eq ""} { error "no label $name in $cell" }
     select clear
     return [list {*}$rect $layer]
 }
@@ -1336,7 +1342,8 @@ set channel_pitch 1.2
 
 # A via4 row along a met4 strap that ends on a met5 ring side
 proc via4_row {x1 x2 y} {
-    for {set x [expr {$x1 + 1.0}]} {$x <= $x2 - 1.0} {set x [expr {$x + 2.0}]} {
+    # the 1 nm slack keeps the last cut of a strap exactly 2 um wide
+    for {set x [expr {$x1 + 1.0}]} {$x <= $x2 - 0.999} {set x [expr {$x + 2.0}]} {
         via metal4 metal5 $x $y
     }
 }
@@ -1528,9 +1535,10 @@ load fda_core
 draw_fda_core
 load kasadcdriver
 draw_kasadcdriver
-foreach cell {fda_core bias_pd kasadcdriver} {
-    load $cell
-    select top cell
-    gds write $cell.gds
-}
+# Magic writes the rpm implant of the high-resistance poly cells (a bloat-all layer)
+# only in the first gds write of a session, so each run writes the one cell that
+# the environment's CELL names.
+load $::env(CELL)
+select top cell
+gds write $::env(CELL).gds
 quit -noprompt
