@@ -648,7 +648,9 @@ proc draw_cm_detector {} {
     via metal1 metal2 0.6 $y(1)
     pin inp metal2 0 [expr {$y(1) - 0.5}] 1.2 [expr {$y(1) + 0.5}]
     rect metal2 0.35 $y(1) 0.85 $inp_y
-    rect metal2 0.35 [expr {$inp_y - 0.25}] $c1_tap [expr {$inp_y + 0.25}]
+    # It runs on past the tap as far as inn runs to C2, so that both carry the
+    # same metal2 over the strips.
+    rect metal2 0.35 [expr {$inp_y - 0.25}] [expr {$c2_left + 1.5}] [expr {$inp_y + 0.25}]
     via metal2 metal3 $c1_tap $inp_y
     rect metal3 [expr {$c1_tap - 0.3}] $inp_y [expr {$c1_tap + 0.3}] [expr {$mim_bottom + 0.5}]
 
@@ -1147,6 +1149,9 @@ proc draw_fda_core {} {
     place fb_network 127.5 29.565 upsidedown
     place cm_erramp 3.5 80.0 upsidedown
     place cm_detector 106.0 83.3 sideways
+    lassign [outline_of cm_detector] x1 y1 x2 y2
+    set ::detector_box [list 106.0 83.3 [expr {106.0 + $x2 - $x1}] [expr {83.3 + $y2 - $y1}]]
+    load fda_core
 
     # stage 1 outputs straight across to stage 2
     hwire metal2 57.2 62.8 29.41 0.6
@@ -1409,6 +1414,13 @@ proc draw_kasadcdriver {} {
             rect metal5 $x1 [expr {$y2 - $ring_width}] $x2 $y2
         } else {
             rect metal5 $x1 $y1 $x2 $y2
+            # The shield stays open over the detector: over its MIM top plates,
+            # which are sense, it put 107 fF on sense against about 85 fF of
+            # room below the shelf limit. The LEF still obstructs metal5 there,
+            # as the ring's metal5 spans the whole cell.
+            lassign $::detector_box hx1 hy1 hx2 hy2
+            box [um [expr {$hx1 + $dx}]] [um [expr {$hy1 + $dy}]] [um [expr {$hx2 + $dx}]] [um [expr {$hy2 + $dy}]]
+            erase metal5
         }
         foreach x [list [expr {$x1 + $ring_width / 2.0}] [expr {$x2 - $ring_width / 2.0}]] {
             for {set y [expr {$y1 + $ring_width / 2.0}]} {$y < $y2} {set y [expr {$y + ($net eq "vdd" ? $y2 - $y1 - $ring_width : 4.0)}]} {
