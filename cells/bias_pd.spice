@@ -29,6 +29,10 @@ XMPC vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 
 * vcn
 XMPN vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The end dummies of the XMPB-XMPN diffusion share their drains, so they are drawn
+* here: off, gate and source on vdd, one 10 um finger each like their neighbours.
+XDPB vbp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDPN vcn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * weak diode: vcn sits a Vdsat or more above what the sinks need
 XMNN vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

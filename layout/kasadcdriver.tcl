@@ -931,10 +931,13 @@ proc bias_inverter {nmos pmos width x nmos_y pmos_y} {
 }
 
 proc draw_bias_pd {} {
+    # The upper row sits higher than the lower by grow, to make room for the
+    # 10 um PMOS mirror fingers.
+    set grow 7.0
     set width 50.0
-    set height 17.0
+    set height [expr {17.0 + $grow}]
     set nmos_y 2.675
-    set pmos_y 14.325
+    set pmos_y [expr {14.325 + $grow}]
 
     # Routing channel between the rows, one metal2 track per net. vbn and vcn
     # share a height, vbn on the left and vcn on the right.
@@ -945,70 +948,94 @@ proc draw_bias_pd {} {
     pin vss metal1 0 0 $width 2.0
     pin vdd metal1 0 [expr {$height - 2.0}] $width $height
 
-    # NMOS mirror, one diffusion: dummy, XMDN XMNB XMNC XMNC XMNB XMDN, dummy.
-    # Each drain stripe serves two fingers, and every source stripe is on vss.
+    # NMOS mirror, one diffusion: dummy, XMNB XMNB, XMDN XMDN, XMNC XMNC, dummy,
+    # XMDN in the middle. Fingers of 2.5 um: the kit's NMOS at l = 1 carries 8%
+    # less current per um at 1.25 um than at 5 um, and 2% less at 2.5 um, so
+    # narrower fingers would move vbn away from what the core's 5 and 10 um
+    # fingers were sized against. Each drain stripe serves two fingers, and every
+    # source stripe is on vss.
+    set mirror_w 2.5
     set mirror_x 23.49
-    set mirror_y 3.14
+    set mirror_y [expr {3.14 + ($mirror_w - 1.25) / 2.0}]
+    set half [expr {$mirror_w / 2.0}]
     bias_device XMN sky130_fd_pr__nfet_01v8 $mirror_x $mirror_y {} \
-        w 1.25 l 1 nf 14 guard 1 topc 0 viagb 100
-    for {set k 0} {$k <= 14} {incr k} {
-        set stripe($k) [expr {$mirror_x - 9.03 + 1.29 * $k}]
+        w $mirror_w l 1 nf 8 guard 1 topc 0 viagb 100
+    for {set k 0} {$k <= 8} {incr k} {
+        set stripe($k) [expr {$mirror_x - 5.16 + 1.29 * $k}]
     }
-    set gate0 [expr {$mirror_x - 8.385}]
-    set bar_low [expr {$mirror_y - 0.86}]
-    set bar_high [expr {$mirror_y - 0.63}]
+    set gate0 [expr {$stripe(0) + 0.645}]
+    set bar_low [expr {$mirror_y - $half - 0.235}]
+    set bar_high [expr {$mirror_y - $half - 0.005}]
 
     # Sources down to the rail on metal2, each on its own strap, so that no
     # finger's source sits behind more li than another's. They also meet the
     # guard ring on li.
-    foreach k {0 1 3 5 7 9 11 13 14} {
+    foreach k {0 1 3 5 7 8} {
         bias_strap $stripe($k) [expr {$mirror_y + 0.15}] 1.0
-        rect li [expr {$stripe($k) - 0.085}] [expr {$mirror_y + 0.7}] [expr {$stripe($k) + 0.085}] [expr {$mirror_y + 1.25}]
+        rect li [expr {$stripe($k) - 0.085}] [expr {$mirror_y + $half + 0.075}] [expr {$stripe($k) + 0.085}] [expr {$mirror_y + $half + 0.625}]
     }
 
-    # gate bar on the diode's drains, dummy gates on the end stripes
-    rect metal1 [expr {$gate0 + 1.29 - 0.48}] $bar_low [expr {$gate0 + 1.29 * 12 + 0.48}] $bar_high
-    foreach k {0 2 12 14} {
-        rect metal1 [expr {$stripe($k) - 0.115}] $bar_low [expr {$stripe($k) + 0.115}] [expr {$mirror_y - 0.4}]
+    # gate bar on the diode's drain, dummy gates on the end stripes
+    rect metal1 [expr {$gate0 + 1.29 - 0.48}] $bar_low [expr {$gate0 + 1.29 * 6 + 0.48}] $bar_high
+    foreach k {0 4 8} {
+        rect metal1 [expr {$stripe($k) - 0.115}] $bar_low [expr {$stripe($k) + 0.115}] [expr {$mirror_y - $half + 0.225}]
     }
     rect metal1 [expr {$stripe(0) - 0.115}] $bar_low [expr {$gate0 + 0.48}] $bar_high
-    rect metal1 [expr {$gate0 + 1.29 * 13 - 0.48}] $bar_low [expr {$stripe(14) + 0.115}] $bar_high
+    rect metal1 [expr {$gate0 + 1.29 * 7 - 0.48}] $bar_low [expr {$stripe(8) + 0.115}] $bar_high
 
     # drains up to the channel
-    foreach {k net} {2 vbn 12 vbn 4 nb1 10 nb1 6 nc1 8 nc1} {
-        bias_drop $stripe($k) [expr {$mirror_y + 0.7}] $track($net)
+    foreach {k net} {2 nb1 4 vbn 6 nc1} {
+        bias_drop $stripe($k) [expr {$mirror_y + $half + 0.075}] $track($net)
         lappend drops($net) $stripe($k)
     }
 
-    # PMOS mirror in one well: dummy, XMPB XMPN XMPN XMPB, dummy, sources on vdd
+    # PMOS mirror in one well: dummy, XMPB, XMPN, dummy, one 10 um finger each.
+    # XMPB sets vbp for the stage-2 loads, whose fingers are 10 um wide, and the
+    # kit's PMOS at l = 0.5 carries 12% more current per um at 5 um and 37% more
+    # at 2.5 um, so a narrower finger here would starve every PMOS in the core.
+    # XMPB and XMPN share the middle source stripe. Each dummy shares a drain
+    # stripe with its neighbour and has its gate and source on vdd, so the
+    # schematic lists the two dummies.
+    set pair_w 10.0
     set pair_x 39.15
-    set pair_y 13.21
+    set pair_y [expr {13.21 + $grow - ($pair_w - 2.5) / 2.0}]
+    set pair_half [expr {$pair_w / 2.0}]
     bias_device XMP sky130_fd_pr__pfet_01v8 $pair_x $pair_y {} \
-        w 2.5 l 0.5 nf 10 guard 1 botc 0 viagt 100
-    for {set k 0} {$k <= 10} {incr k} {
-        set pair_stripe($k) [expr {$pair_x - 3.95 + 0.79 * $k}]
+        w $pair_w l 0.5 nf 4 guard 1 botc 0 viagt 100
+    for {set k 0} {$k <= 4} {incr k} {
+        set pair_stripe($k) [expr {$pair_x - 1.58 + 0.79 * $k}]
     }
-    set pair_gate0 [expr {$pair_x - 3.555}]
-    set pair_bar_low [expr {$pair_y + 1.275}]
-    set pair_bar_high [expr {$pair_y + 1.505}]
+    set pair_gate0 [expr {$pair_stripe(0) + 0.395}]
+    set pair_bar_low [expr {$pair_y + $pair_half + 0.025}]
+    set pair_bar_high [expr {$pair_y + $pair_half + 0.255}]
 
     # sources up to the rail on metal2, and down to the guard ring on li
-    foreach k {0 1 3 5 7 9 10} {
+    foreach k {0 2 4} {
         bias_strap $pair_stripe($k) $pair_y [expr {$height - 1.0}]
-        rect li [expr {$pair_stripe($k) - 0.085}] [expr {$pair_y - 1.9}] [expr {$pair_stripe($k) + 0.085}] [expr {$pair_y - 1.35}]
+        rect li [expr {$pair_stripe($k) - 0.085}] [expr {$pair_y - $pair_half - 0.65}] [expr {$pair_stripe($k) + 0.085}] [expr {$pair_y - $pair_half - 0.1}]
     }
 
-    # gate bar on XMPB's drains, dummy gates on the end stripes
-    rect metal1 [expr {$pair_gate0 + 0.79 - 0.23}] $pair_bar_low [expr {$pair_gate0 + 0.79 * 8 + 0.23}] $pair_bar_high
-    foreach k {0 2 8 10} {
-        rect metal1 [expr {$pair_stripe($k) - 0.115}] [expr {$pair_y + 0.9}] [expr {$pair_stripe($k) + 0.115}] $pair_bar_high
+    # gate bar on XMPB and XMPN, dummy gates on the end stripes
+    rect metal1 [expr {$pair_gate0 + 0.79 - 0.23}] $pair_bar_low [expr {$pair_gate0 + 0.79 * 2 + 0.23}] $pair_bar_high
+    foreach k {0 4} {
+        rect metal1 [expr {$pair_stripe($k) - 0.115}] [expr {$pair_y + $pair_half - 0.35}] [expr {$pair_stripe($k) + 0.115}] $pair_bar_high
     }
     rect metal1 [expr {$pair_stripe(0) - 0.115}] $pair_bar_low [expr {$pair_gate0 + 0.23}] $pair_bar_high
-    rect metal1 [expr {$pair_gate0 + 0.79 * 9 - 0.23}] $pair_bar_low [expr {$pair_stripe(10) + 0.115}] $pair_bar_high
+    rect metal1 [expr {$pair_gate0 + 0.79 * 3 - 0.23}] $pair_bar_low [expr {$pair_stripe(4) + 0.115}] $pair_bar_high
+
+    # XMPB's drain to the gate bar on metal2, past the dummy's gate contact,
+    # which leaves no room for a metal1 join
+    set bar_y [expr {($pair_bar_low + $pair_bar_high) / 2.0}]
+    set join_x [expr {$pair_stripe(1) + 0.34}]
+    set join_y [expr {$pair_y + $pair_half - 0.7}]
+    bias_cut $pair_stripe(1) $join_y
+    bias_cut $join_x $bar_y
+    rect metal2 [expr {$pair_stripe(1) - 0.13}] $join_y [expr {$pair_stripe(1) + 0.13}] $bar_y
+    rect metal2 [expr {$pair_stripe(1) - 0.13}] [expr {$bar_y - 0.16}] [expr {$join_x + 0.13}] [expr {$bar_y + 0.16}]
 
     # drains down to the channel
-    foreach {k net} {2 vbp 8 vbp 4 vcn 6 vcn} {
-        bias_drop $pair_stripe($k) [expr {$pair_y - 1.35}] $track($net)
+    foreach {k net} {1 vbp 3 vcn} {
+        bias_drop $pair_stripe($k) [expr {$pair_y - $pair_half - 0.1}] $track($net)
         lappend drops($net) $pair_stripe($k)
     }
 
@@ -1088,7 +1115,7 @@ proc draw_bias_pd {} {
 
     # vcp weak diode, drain joined to the gate contact
     set x 45.45
-    set y 13.96
+    set y [expr {13.96 + $grow}]
     bias_device XMPC sky130_fd_pr__pfet_01v8 $x $y {} w 1 l 1 nf 1 guard 1 topc 0 viagt 100
     rect metal1 [expr {$x + 0.53}] [expr {$y + 0.5}] [expr {$x + 0.76}] [expr {$y + 1.1}]
     rect metal1 [expr {$x - 0.76}] [expr {$y - 0.755}] [expr {$x - 0.53}] [expr {$y + 0.3}]
@@ -1097,8 +1124,8 @@ proc draw_bias_pd {} {
     lappend drops(vcp) [expr {$x - 0.645}]
 
     # One well over each PMOS group: the generated wells are too close to stand apart.
-    rect nwell 0.2 13.2 7.0 15.4
-    rect nwell 28.4 11.0 47.0 15.4
+    rect nwell 0.2 [expr {13.2 + $grow}] 7.0 [expr {15.4 + $grow}]
+    rect nwell 28.4 [expr {$pair_y - $pair_half - 0.96}] 47.0 [expr {15.4 + $grow}]
 
     # outputs up to the top edge
     foreach {net x} {pdbo 14.0 pdo 15.0 vbn 16.0 vbp 31.0 vcn 43.9 vcp 42.5} {
