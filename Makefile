@@ -19,7 +19,7 @@ build/model/kasadcdriver.osdi: model/kasadcdriver.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-.PHONY: all views gds lef integration antenna model test pytest signoff oneoff r6-source crossings schematic mismatch layout-png plots clean
+.PHONY: all views gds lef integration antenna model test pytest signoff cover cover-check oneoff r6-source crossings schematic mismatch layout-png plots clean
 
 # The script runs in an empty folder: Magic reads a stale .mag in place of drawing it.
 # One Magic run per cell: a second gds write in one session drops the rpm implant.
@@ -63,7 +63,7 @@ antenna: gds
 	! grep -A3 "Antenna violation" build/antenna/magic.log
 	@echo "antenna check: no violation"
 
-test: pytest views antenna model signoff
+test: pytest views antenna model signoff cover-check
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -79,6 +79,18 @@ signoff:
 # one-off runs of the design review, recorded in doc/design_review.rst
 oneoff: r6-source
 	signoff sim benches/oneoff.toml r1_imbalance r2_low_start --corner $(CORNERS)
+
+# The capacitance that the whole macro adds to the core's own nodes (the metal5 cover, the
+# ring, the top-level wiring), which the loop benches include: written from the two
+# extractions, and checked against them after CI's signoff runs.
+cover: gds
+	signoff run signoff/fda_core.toml --only pex
+	signoff run signoff/kasadcdriver_top.toml --only pex
+	$(PYTHON) benches/cover_caps.py > benches/cover.spice
+
+cover-check:
+	$(PYTHON) benches/cover_caps.py > build/cover.spice
+	diff benches/cover.spice build/cover.spice
 
 r6-source: gds
 	signoff sim $(CONFIG) dc --corner tt --samples 0

@@ -20,6 +20,10 @@ rsn vocm inn 50
 xcore inp inn aop aon outp outn vocm vbn vcn vbp vcp pdo pdbo vdd 0 fda_core
 xbias_pd ibias pd vbn vcn vbp vcp pdo pdbo vdd 0 bias_pd
 
+* What the whole macro adds to the core's own nodes, the metal5 cover above all, read from
+* the two extractions (see cover_caps.py). Its nodes are named as fda_core's extraction names them.
+.include cover.spice
+
 * loads
 * They return through quiet sources, so the capacitance runs can force the outputs.
 cloadp outp holdp 2p

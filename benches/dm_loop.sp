@@ -19,6 +19,10 @@ rsn vocm inn 50
 * core with the loop broken between aop/outp and aon/outn
 xcore inp inn aop aon outp outn vocm vbn vcn vbp vcp pdo pdbo vdd 0 fda_core
 xbias_pd ibias pd vbn vcn vbp vcp pdo pdbo vdd 0 bias_pd
+
+* What the whole macro adds to the core's own nodes, the metal5 cover above all, read from
+* the two extractions (see cover_caps.py). Its nodes are named as fda_core's extraction names them.
+.include cover.spice
 cloadp outp 0 2p
 cloadn outn 0 2p
 
