@@ -128,3 +128,78 @@ full DC loop gain. The bend is now subtracted ahead of the dominant pole, and in
 831f597 the model reads -112.8 dB at tt against -111.3 dB for the extracted transistors
 (`sim model tt` at 831f597, -112.75 dB and -111.32 dB). The model bench now runs that
 transistor transient at every corner and prints it beside the model's figure.
+
+## Top cell written without the high-resistance implant
+
+The first whole-macro LVS extracted the top cell's poly resistors as res_generic_po, not
+res_high_po (a run whose log was not kept, so that count is not quoted here). One Magic
+session drew every cell and wrote `fda_core.gds`, `bias_pd.gds` and then `kasadcdriver.gds`,
+and only the first file of the session carried the rpm implant (GDS layer 86/20) of the
+res_high_po cells: the layers of `build/gds/*.gds` were listed with the klayout module after
+`make gds` at 97ac5d7, and 86/20 was in `fda_core.gds` but not in `kasadcdriver.gds`. With the
+top cell written first, in a copy of the script that was not committed, the implant moved to
+`kasadcdriver.gds` and left `fda_core.gds`. The implant is a bloat-all layer of the kit's GDS
+output rules, and Magic wrote it only in its first `gds write`. `make gds` now runs Magic once
+for each written cell (434b138).
+
+## Macro supplies not joined to the ring
+
+With the implant back, LVS of the top (`signoff run signoff/kasadcdriver_top.toml --only drawn`,
+on 97ac5d7 with the change above) found the core's n-well and 24 NMOS bodies on nets of their
+own. The procedure that lays via4 along the core's 2 um metal4 supply straps stepped from one
+end to the other in 2 um steps and tested the last position against the far end less 1 um,
+which rounding put 1 nm beyond: the straps got no via at all. The next run found the bias
+block's PMOS well apart from vdd: its supply straps were drawn on metal3, because the procedure
+that reads a subcell's pin took the layer of the first label in the pin's box, and bias_pd's
+vdd rail holds other labels along its length. The loop now allows 1 nm of slack, and the pin's
+layer is that of the label of its own name; the macro's LVS then matched (434b138).
+
+## A vss cover over the detector's sense plates
+
+The first top cell filled its whole inside with the vss ring's metal5, as a cover that keeps
+routes of the microcontroller off the core's high-impedance plates. Over the detector it faced
+the MIM top plates, which are sense: the macro's extraction (`signoff run
+signoff/kasadcdriver_top.toml` at 4857256) put 115.8 fF between sense and vss, against 8.7 fF in
+the core's own extraction and about 85 fF of room below the shelf limit. The cover is now open
+over the detector (d2769b7), which leaves 14.0 fF from sense to vss in the macro. The LEF still
+obstructs metal5 there, because the ring's metal5 spans the whole cell and `lef write -hide`
+obstructs each layer over its whole extent.
+
+## Outputs 8 % apart in their capacitance to vss
+
+The core's extraction at 4857256 (`signoff run signoff/fda_core.toml --only pex,lvs`) gave
+outp 25.15 fF and outn 27.21 fF to vss. Inside the detector, inn ran 35 um of metal2 over the
+resistor strips to the far MIM's bottom plate, and inp only 10 um to the near one. inp's metal2
+now runs on to the same point (d2769b7), and the same command gives 26.55 fF and 26.36 fF.
+
+## Bias mirrors in narrow fingers
+
+With `bias_pd` drawn, the supply current at tt on the extracted macro fell to 375.3 uA from
+445.8 uA on the schematic (`sim supply tt` and `sim supply tt --schematic` at d2769b7), and the
+differential loop's margin at tt fell to 73.7 deg (`sim dm_loop tt` at d2769b7) from 77.3 deg
+with `bias_pd` from its schematic (`signoff sim signoff/fda_core.toml dm_loop --corner tt
+--samples 0` at d2769b7). The drawn mirrors split
+XMDN, XMNB and XMNC into 1.25 um fingers and XMPB and XMPN into 2.5 um fingers, and the kit's
+devices carry a different current per um at those widths: at the same gate voltage an l = 0.5
+PMOS carries 37 % more per um at 2.5 um than at 10 um, and an l = 1 NMOS 8 % less at 1.25 um
+than at 5 um (operating points of single devices at tt in a deck that was not committed). vbp
+sat 23 mV above the schematic's (0.7523 V against 0.7291 V, from an operating point of
+`bias_pd` alone with 10 uA in, on its extracted netlist and on its schematic, in a deck that
+was not committed), so every PMOS of the core that vbp sets carried less than it was sized
+for. The NMOS mirror is now drawn in 2.5 um fingers and the PMOS mirror in one 10 um finger per
+device, as wide as the stage-2 loads' fingers, with the two end dummies listed in the schematic
+because they share a drain stripe (0e2da50). The same deck gives vbp 0.7291 V and vbn 1.5 mV
+above the schematic's, and at tt on the extracted macro the supply current is 447.5 uA and the
+differential loop's margin 77.1 deg (`signoff sim signoff/kasadcdriver.toml supply cm_loop
+dm_loop --corner tt --samples 0` at 0e2da50).
+
+## Macro area twice the aim
+
+The aim was the whole macro within 20,000 um2. The drawn macro measures 212.2 um x 188.6 um,
+40,021 um2 (`python3 doc/lef_pins.py build/lef/kasadcdriver.lef` after `make gds lef` at
+73a98e8). Matching and the critical nets won: the plates of the error amplifier's lag
+capacitor (four 24 um MIMs), the two Miller capacitors and the two detector capacitors alone
+cover 12.5 % of the macro (5,012 um2 of cap_mim, read from the GDS with the klayout module), the feedback array keeps Rin and every Rf unit of both sides in one common-centroid
+array of 1.41 um strips, and outp and outn run as mirror images. The core's outline is
+191 um x 136 um, of which block outlines cover 58 % and devices 36 %
+(`python3 doc/fill.py build/gds/fda_core.gds fda_core` at 73a98e8).
