@@ -31,7 +31,11 @@ OTHERS = [
 def netlists():
     """Which cells the configuration simulates from their layout and which from their schematic."""
     config = tomllib.loads(CONFIGS[-1].read_text())
-    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    # a layout key in [library] covers every cell; a [[cell]] entry may give one of its own
+    if "layout" in config["library"]:
+        drawn = set(config["library"]["cells"])
+    else:
+        drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
     return ", ".join(f"{name} {'extracted' if name in drawn else 'schematic'}" for name in config["library"]["cells"])
 
 

@@ -1,10 +1,7 @@
 """Datasheet plots from a signoff output folder, written to doc/plots/ds_*.png."""
 
 import argparse
-import os
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -28,8 +25,6 @@ DPI = 100
 MODEL_TOP_HZ = 100e3
 MODEL_STEMS = 64
 MODEL_LOWEST_DBC = -160
-GDS = ROOT / "build" / "gds" / "fda_core.gds"
-LAYOUT_SCRIPT = ROOT / "doc" / "plots" / "layout.py"
 
 plt.rcParams.update({
     "font.size": 9,
@@ -289,28 +284,6 @@ def draw_model(run, out):
     return save(figure, run.caption(), out / "ds_model_spectrum.png")
 
 
-def draw_layout(run, out):
-    if not GDS.is_file():
-        raise MeasureError(f"{shown(GDS)} is missing, so run make gds first")
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        raise MeasureError("PYTHON_EXE is not set, and the layout needs its klayout module")
-
-    # layout.py draws at its own size, so we redraw its image with a caption
-    with tempfile.TemporaryDirectory() as scratch:
-        image = Path(scratch) / "layout.png"
-        result = subprocess.run([python, str(LAYOUT_SCRIPT), str(GDS), str(image)], capture_output=True, text=True)
-        if result.returncode != 0 or not image.is_file():
-            raise MeasureError(f"doc/plots/layout.py failed (exit {result.returncode}): {result.stderr.strip()[-400:]}")
-        picture = plt.imread(image)
-
-    figure, axes = new_figure()
-    axes.imshow(picture, cmap="gray", vmin=0, vmax=1, interpolation="antialiased")
-    axes.set_axis_off()
-    axes.set_title("fda_core layout")
-    return save(figure, f"drawn from {shown(GDS)}", out / "ds_layout.png")
-
-
 PLOTS = {
     "loops": draw_loops,
     "step": draw_step,
@@ -318,7 +291,6 @@ PLOTS = {
     "dc": draw_dc,
     "noise": draw_noise,
     "model": draw_model,
-    "layout": draw_layout,
 }
 
 

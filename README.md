@@ -84,55 +84,75 @@ schematic and extracted figures side by side.
 
 ## Layout
 
-`fda_core` (amplifier, detector and feedback resistors) and `bias_pd` are drawn by one Magic
-script, `layout/kasadcdriver.tcl`, from the kit's device generators. `make gds` runs it in an
-empty `build/gds/` and writes `build/gds/fda_core.gds` and `build/gds/bias_pd.gds`. The core
-measures 266 um x 131 um and the bias block 50 um x 17 um. The macro's configuration still
-simulates `bias_pd` from its schematic.
+The whole macro is drawn by one Magic script, `layout/kasadcdriver.tcl`, from the kit's device
+generators. `make gds` runs it in an empty `build/gds/`, once for each cell it writes:
+`fda_core.gds` (amplifier, detector and feedback resistors), `bias_pd.gds` and the top cell
+`kasadcdriver.gds`. `make lef` writes `build/lef/kasadcdriver.lef` from the top cell's GDS
+with Magic's `lef write -hide`, and `cells/kasadcdriver.v` is the macro's Verilog view, a module
+with the same pins and nothing inside.
 
-The signal path runs left to right along the bottom row: the feedback array, stage 1 and
-stage 2, with stage 1 and stage 2 turned upside down so that each pair of wires between them
-runs straight and sp, sn, o1p and o1n stay a few um long. The error amplifier sits above stage
-1, with cmc dropping straight into it, and the detector lies beside the error amplifier, so
-sense is a single 6 um wire. The bias pins, pdb and vocm leave at the bottom edge, the inputs at
-the left, and outp and outn at the bottom right. aop and aon are labelled on stage 2's output
-pins, apart from outp and outn, which the level above joins to them.
+The macro measures 212.2 um x 188.6 um (40,021 um2), of which the block outlines cover 40 % and
+the devices 24 %; the core measures 191 um x 136 um (25,976 um2), of which its blocks cover
+58 % and its devices 36 % (`python3 doc/fill.py build/gds/CELL.gds CELL`, which reads the
+generators' cells and the blocks from the GDS). The aim of 20,000 um2 for the whole macro was
+missed, because the capacitors and the matched arrays set the size; `doc/failures.md` says
+where the area goes.
 
-![fda_core layout](doc/plots/fda_core_layout.png)
+![kasadcdriver layout](doc/plots/kasadcdriver_layout.png)
 
-The plot is drawn from the GDS by `make layout-png` (`doc/plots/layout.py`).
+The plot is drawn from `build/gds/kasadcdriver.gds` by `make layout-png`
+(`doc/plots/layout.py`), each layer in its own colour, metal5 as outlines so that the core
+shows through the cover.
+
+**Top cell.** A supply ring runs round the cell, vdd outside and vss inside, each 3 um wide,
+the sides on metal4 and the top and bottom on metal5. The vss ring's metal5 covers the whole
+inside as a shield, so that no route of the microcontroller passes over the Miller plates or
+the error amplifier's lag node, and is left open over the detector, whose top plates are sense
+(the cover put 107 fF on sense there, against about 85 fF of room below the shelf limit). The
+LEF obstructs metal5 over the whole cell all the same. `bias_pd` sits at the bottom, centred
+under the core's bias pins, and a channel of one metal2 track per line joins them. The core
+sits above. aop joins outp and aon joins outn by two straps on metal3 at the core's right edge,
+mirror images of each other about the core's centre line. Every pin lies on the cell's edge,
+1 um wide or more on one metal: inp and inn on the left (metal2), outp and outn on the right
+(metal2), vocm, ibias and pd at the bottom (metal3), and vdd (metal4) and vss (metal3) on the
+left.
+
+**Core.** The signal path runs left to right along the bottom row: stage 1, stage 2 and the
+feedback array, all turned upside down so that the p side lies below the centre line. The
+feedback array sits beside stage 2, so its output ends reach the right edge directly, and outp
+and outn run to their pins and up to the detector as mirror images. The summing nodes sp and sn
+run in two channels, mirror images of each other, each between a vss shield and stage 2's vdd
+rail. The error amplifier lies above stage 1, so that cmc drops straight into it, and the
+detector beside it, so that sense is one short wire. In the core's extraction outp and outn
+carry 26.55 fF and 26.36 fF to vss, and sp and sn 22.67 fF and 23.40 fF; `doc/extracted.md`
+gives these pairs in the macro too.
 
 | block | matching |
 |---|---|
 | fb_network | Rin and every Rf unit of both sides in one common-centroid array of 1.41 um strips, dummy strips at both ends |
-| fc_stage1 | input pair as one ten-finger device, dummy AA BBBB AA dummy; halves mirrored about the centre line |
+| fc_stage1 | input pair as one diffusion, D D AA BBBB AA D D, in a p-tap ring with the tail, the n-well 3 um or more away; the sinks side by side in one diffusion, A B B A |
 | cs_stage2 | halves mirrored; the two Miller MIMs side by side, bottom plates on aop and aon |
-| cm_detector | R1 and R2 strips interdigitated, dummy strips at both ends; the two MIMs side by side, top plates on sense |
-| cm_erramp | input pair A B B A and PMOS mirror A B B A, each with end dummies; lag MIMs in a 2 x 2 block |
+| cm_detector | R1 and R2 as nine 50 um strips each, interleaved D A B B A ... A B D; the two MIMs side by side, top plates on sense facing each other |
+| cm_erramp | input pair as one diffusion, D A B B A D; PMOS mirror D A B B A D, centred in its well; lag MIMs in a 2 x 2 block with their bottom plates on vdd |
 
-Between the blocks, no supply or output wire crosses sense, sp, sn, o1p, o1n or cmc. Two bias
-lines do: vbn crosses the sense wire and pdb crosses cmc, each on another metal and both quiet
-nodes. Inside the blocks, cmc passes over stage 1's vdd rail and the error amplifier's vdd
-jumper, and vip and vin over stage 1's vss tap strip.
-
-`bias_pd` is a strip meant to sit under the core. Its NMOS devices stand on the vss rail along
-the bottom edge and its PMOS devices hang from the vdd rail along the top edge, and both rails
-run the full width so that a supply ring can take them at either side. Between the two rows
-lies a channel of one metal2 track per net. The small switches lie on their side so that every
-terminal reaches the channel on a straight metal1 column, and each pd inverter's input and
-output are single columns from the NMOS up to the PMOS. The bias lines and pdo and pdbo leave
-upwards on metal3, ibias and pd downwards. The switches sit beside the lines they cut or pull:
-XMSW and the vbn clamp left of the NMOS mirror, XMSB and XMSC under the PMOS mirror, the vbp and
-vcp pull-ups beside it, and the vcn clamp beside the weak diode XMNN.
+**bias_pd** is a strip under the core. Its NMOS devices stand on the vss rail along the bottom
+edge and its PMOS devices hang from the vdd rail along the top edge, both rails running the
+full width to the ring. Between the rows lies a channel of one metal2 track per net. The small
+switches lie on their side so that every terminal reaches the channel on a straight metal1
+column. The switches sit beside the lines they cut or pull: XMSW and the vbn clamp left of the
+NMOS mirror, XMSB and XMSC under the PMOS mirror, the vbp and vcp pull-ups beside it, and the
+vcn clamp beside the weak diode XMNN.
 
 | bias_pd | matching |
 |---|---|
-| NMOS mirror | XMDN (A), XMNB (B) and XMNC (C) as one 14-finger device, dummy AA BB CC CC BB AA dummy, in a p-tap ring |
-| PMOS mirror | XMPB (A) and XMPN (B) as one 10-finger device, dummy AA BBBB AA dummy, in an n-tap ring |
+| NMOS mirror | XMNB (B), XMDN (A) and XMNC (C) as one 8-finger device of 2.5 um fingers, dummy BB AA CC dummy, the diode in the middle, in a p-tap ring |
+| PMOS mirror | XMPB and XMPN as one 4-finger device of 10 um fingers, dummy XMPB XMPN dummy, sharing the middle source, in an n-tap ring |
 
-Each pair of fingers shares its drain stripe, and every source stripe has its own metal2 strap
-into the rail, so that no finger's source sits behind more li than another's. The dummies'
-gates are tied to the rail as well, so LVS drops them.
+The mirror fingers are as wide as the fingers of the core devices that they set (the stage-2
+loads' are 10 um), because the kit's devices carry a different current per um at other
+widths; `doc/failures.md` keeps the narrow first drawing. The PMOS dummies share a drain stripe
+with their neighbours, so the schematic lists them. Every source stripe has its own metal2 strap
+into its rail, so that no finger's source sits behind more li than another's.
 
 ## Behavioural model
 

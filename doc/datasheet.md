@@ -108,8 +108,6 @@ fitted at that corner.
 
 ![Model output spectrum at 10 kHz, 2.0 Vpp differential](plots/ds_model_spectrum.png)
 
-![fda_core layout](plots/ds_layout.png)
-
 ## Connecting the macro
 
 **ibias.** Source 10 uA into the pin from a PMOS mirror on the same vdd. The pin is the gate and
@@ -202,12 +200,37 @@ model's output limit rather than at the rails.
 
 ## Physical data
 
+The size and the pins come from the macro's LEF, `build/lef/kasadcdriver.lef`, which `make lef`
+writes with Magic's `lef write -hide`, printed by `python3 doc/lef_pins.py
+build/lef/kasadcdriver.lef` on the commit of the CI run named above.
+
 | parameter | value |
 |---|---|
-| fda_core outline | 266 um x 131 um (34846 um^2) |
-| layers used | up to metal4 (MIM capacitors on metal3) |
-| bias_pd | not drawn; simulated from its schematic |
+| size | 212.2 um x 188.6 um (40,021 um2) |
+| layers used | up to metal5: MIM capacitors on metal3, the supply ring on metal4 and metal5 |
+| obstructions | every layer from the n-well to metal5 over the whole cell, metal5 included |
+| supply ring | vdd outside, vss inside, 3 um wide, sides on metal4, top and bottom on metal5 |
+| metal5 cover | the vss ring's metal5 over the whole inside, open over the detector |
 
-The drawn core holds the amplifier, the detector and the feedback resistors. `bias_pd` (the
-bias distribution and the two pd inverters) is not drawn yet, so the hard macro's outline will
-grow by that block.
+| pin | side | metal | width on the edge (um) |
+|---|---|---|---|
+| inp | left | met2 | 1.20 |
+| inn | left | met2 | 1.20 |
+| outp | right | met2 | 1.20 |
+| outn | right | met2 | 1.20 |
+| vocm | bottom | met3 | 1.00 |
+| ibias | bottom | met3 | 1.00 |
+| pd | bottom | met3 | 1.00 |
+| vdd | left | met4 | 153.75 |
+| vss | left | met3 | 2.00 |
+
+vdd's pin is the whole left side of the outer ring, which the LEF gives as the pin's shape, and
+the ring runs round all four sides, so vdd can be reached on metal4 or metal5 anywhere along
+it. vss leaves its inner ring on metal3 under the vdd ring. `cells/kasadcdriver.v` is the
+Verilog view, a module with the same pins and nothing inside, vdd and vss as inout.
+
+![kasadcdriver layout](plots/kasadcdriver_layout.png)
+
+The plot is drawn from `build/gds/kasadcdriver.gds` by `doc/plots/layout.py` (`make
+layout-png`), each layer in its own colour; metal5 is drawn as outlines only, so that the core
+shows through the cover.
