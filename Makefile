@@ -98,7 +98,7 @@ r6-source: gds
 
 # crossing corners outside the locked four, recorded in doc/corner_crossings.md
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_cold,ss_cold_rc_low,ss_hot_rc_low,ff_hot_low_rc_high
-crossings:
+crossings: gds
 	signoff sim benches/crossings.toml det func dc step wake startup dm_loop cm_loop --corner $(CROSSINGS) --samples 0
 
 # the layout plot in the README, drawn from the GDS by KLayout
