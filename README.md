@@ -42,45 +42,55 @@ integrator alone, near the differential loop.
 
 ## Results
 
-The table comes from the CI run (`bash .ci/run` in a fresh clone, empty HOME) of commit 831f597
-on 2026-12-25, printed from its output folder by `doc/results_table.py`. That run made
-`signoff run` on both configurations, with every bench of `signoff/kasadcdriver.toml` at the
-four locked corners (tt, ss_cold, ss_hot, ff_hot) and 20 fixed-seed mismatch samples where the
-rows ask for them, and took 271 s on 8 cores. The transistor figures come from the extracted
-layout of `fda_core` (capacitance only) with `bias_pd` from its schematic, and the model's rows
-from the Verilog-A model fitted to that netlist at each corner. signoff reports the rows as "met
-on the schematic" because `bias_pd` has no layout. `doc/datasheet.md` carries the same table,
-with the figures the benches print beside their rows.
+The table comes from the CI run (`bash .ci/run` in a fresh clone, empty HOME) of commit 281ff15
+on 2026-12-25, printed from its output folder by `doc/results_table.py`. Every transistor
+figure comes from the extracted layouts of `fda_core` and `bias_pd` (Magic, capacitance only),
+with nothing simulated from a schematic, and the loop benches carry what the top cell adds to
+the core's nodes (`benches/cover.spice`). The model's rows come from the Verilog-A model fitted
+to that netlist at each corner. Every bench of `signoff/kasadcdriver.toml` ran at the four
+locked corners (tt, ss_cold, ss_hot, ff_hot), with 20 fixed-seed mismatch samples where the
+rows ask for them. The run took 11 min 49 s on 8 cores from start to end, installs included:
+`make` took 40 s (the views, the model, and func, dc and step at tt) and `make test` 665 s. Of
+that, `signoff run signoff/kasadcdriver.toml` took 587 s, its rows 439 s (the model bench's
+fits and transients at every corner, and the mismatch samples) and its two planted faults
+148 s; the macro's configuration took 55 s, and the measurement tests, the views built again,
+the antenna check and the two blocks' configurations the rest. `doc/datasheet.md` carries the
+same table, with the figures the benches print beside their rows.
 
 | row | what | limit | typical (tt) | worst | at | unit |
 |---|---|---|---|---|---|---|
-| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009292 | 0.0092918 | tt | % |
-| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009292 | 0.012818 | ff_hot | % |
-| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.00384 | 0.0053707 | ff_hot | mV |
-| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 2.132 (median of 20 samples) | 5.4264 | ff_hot sample 12 | mV |
-| gain_error | Closed-loop gain error against 4 at the macro pins, untrimmed | no limit | 0.01828 | 0.018279 | tt | % |
-| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 78.28 | 98.463 | ss_hot | ns |
-| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.6365 | 0.83018 | ss_cold | us |
-| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 0.8126 | 1.1961 | ss_cold | mV |
-| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.757 (temp=85) | 44.937 | ff_hot temp=85 | nA |
-| supply_current | Supply current, bias branch included | at most 600 | 445.4 | 445.37 | tt | uA |
-| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 78.28 | 77.787 | ff_hot | deg |
-| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 67.7 | 65.407 | ff_hot | deg |
-| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.1839 | -0.19211 | ff_hot | dB |
-| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.3121 (median of 20 samples) | 1.0894 | tt sample 19 | mV |
-| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 898.3 to 903.2 (3sigma of 20 samples) | 898.28 | tt, 3sigma of 20 samples | kOhm |
+| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009264 | 0.0092645 | tt | % |
+| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009264 | 0.012802 | ff_hot | % |
+| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.003826 | 0.0053684 | ff_hot | mV |
+| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 3.074 (median of 20 samples) | 6.9292 | ff_hot sample 16 | mV |
+| gain_error | Closed-loop gain error against 4 at the macro pins, untrimmed | no limit | 0.01821 | 0.018212 | tt | % |
+| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 74.45 | 90.832 | ss_hot | ns |
+| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.6218 | 0.79944 | ss_cold | us |
+| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 0.9354 | 1.453 | ss_cold | mV |
+| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.739 (temp=85) | 44.92 | ff_hot temp=85 | nA |
+| supply_current | Supply current, bias branch included | at most 600 | 447.5 | 447.49 | tt | uA |
+| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 76.74 | 76.41 | ff_hot | deg |
+| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 62.72 | 60.855 | ff_hot | deg |
+| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.2109 | -0.22211 | ff_hot | dB |
+| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.4406 (median of 20 samples) | 1.1465 | tt sample 20 | mV |
+| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 909.1 to 916.1 (3sigma of 20 samples) | 909.14 | tt, 3sigma of 20 samples | kOhm |
 | thd | THD at 10 kHz, 2.0 Vpp differential output (model) | at most -70 | -112.8 | -109.87 | ff_hot | dB |
-| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 0.1024 | 0.10238 | tt | % |
-| noise | Integrated output noise, 1 kHz to 1 MHz, from .noise | at most 220 | 133 | 152.27 | ss_hot | uV |
+| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 0.2318 | 0.26486 | ss_hot | % |
+| noise | Integrated output noise, 1 kHz to 1 MHz, from .noise | at most 220 | 132.4 | 150.45 | ss_hot | uV |
 | thd_stretch | THD at 10 kHz, 2.0 Vpp differential output (model), stretch | at most -76 | -112.8 | -109.87 | ff_hot | dB |
-| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.0071876 | ff_hot vdd=1.71 | mV |
+| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.007171 | ff_hot vdd=1.71 | mV |
 
 The last row is the project's own. It holds the crossing of fast, hot and low supply with low
-resistors, where the PMOS loads have their least headroom. Both configurations ended in
-SIGNOFF PASS, and `signoff/pending` is empty. The drawn core is DRC clean, its LVS matches 63
-devices and 15 ports, and its differential loop keeps 77.8 to 78.9 deg of phase margin at tt,
-ss_cold and ff_hot. All three planted faults were caught. `doc/extracted.md` sets every row's
-schematic and extracted figures side by side.
+resistors, where the PMOS loads have their least headroom. All four configurations ended in
+SIGNOFF PASS, and `signoff/pending` holds only the antenna row, whose check `make antenna`
+runs in CI and passed. On the whole drawn macro (`signoff/kasadcdriver_top.toml`) DRC is
+clean, LVS matches 95 devices and 9 ports, the LEF passes signoff's check, a 1 V differential
+step settles in 71.4 to 73.3 ns at tt, ss_cold and ff_hot (`step_settle_macro`, against 500
+ns), and the detector shelf reads -0.2055 to -0.2224 dB (`det_shelf_macro`, against -0.5 dB).
+`fda_core` alone matches 75 devices and 15 ports and keeps 76.5 to 77.4 deg of differential
+phase margin at tt, ss_cold and ff_hot; `bias_pd` alone matches 20 devices and 10 ports and
+draws 44.1 nA at most in power-down at 85 C. All four planted faults were caught.
+`doc/extracted.md` sets every row's schematic and extracted figures side by side.
 
 ## Layout
 
@@ -160,14 +170,19 @@ into its rail, so that no finger's source sits behind more li than another's.
 `make model`. It holds the input and feedback resistors, the open-loop gain with three poles and
 a zero, the gain's variation over the output swing, the output limit, the common-mode loop, the
 supply current and the power-down state. The command bench `model` (`benches/model.py`) fits
-every parameter at each corner from transistor runs on the extracted core, then runs the model
+every parameter at each corner from transistor runs on the extracted blocks, then runs the model
 for the `thd` and `model_bw` rows. It also runs the same 10 kHz sine on the transistors, and in
-the CI run of 831f597 the two read -112.8 dB (model) and -111.3 dB (transistors) at tt. The
-fitting, THD and bandwidth code is in `measure/` and uses numpy and scipy. `doc/datasheet.md` gives the model's equations, where each parameter
-comes from, and what the model leaves out.
+the CI run that the results name the two read -112.8 dB (model) and -111.4 dB (transistors) at
+tt. The fitting, THD and bandwidth code is in `measure/` and uses numpy and scipy.
+`doc/datasheet.md` gives the model's equations, where each parameter comes from, and what the
+model leaves out.
 
 The macro has no logic, because pd is decoded by two transistor inverters in `bias_pd`, so
-there is no RTL, logic testbench, OpenROAD flow or logic fault.
+there is no RTL, logic testbench or logic fault. The only digital flow it meets is the
+microcontroller's, which `make integration` stands for: Yosys reads `cells/kasadcdriver.v` as
+a blackbox inside a small wrapper (`tests/cases/kasadcdriver_wrapper.v`), and OpenROAD
+(`layout/openroad_read.tcl`) reads the kit's technology LEF and the macro's LEF, links the
+netlist, makes a floorplan and places the macro, and fails on any error.
 
 ## Planted faults
 
@@ -179,6 +194,7 @@ is a deliberate test bug.
 | `tests/faults/erramp_inputs_swapped.patch` | the error amplifier's inputs swapped, in the schematic and the layout script | `signoff/kasadcdriver.toml` | `spec:function_tt` |
 | `tests/faults/detector_mim_reversed.patch` | one detector MIM turned over in the layout script | `signoff/fda_core.toml` | `lvs` |
 | `tests/faults/output_drivers_narrow.patch` | the output drivers at a tenth of their width, in the schematic and the layout script | `signoff/kasadcdriver.toml` | `spec:thd` |
+| `tests/faults/bias_links_crossed.patch` | the vbn and vcn links between `bias_pd` and `fda_core` crossed in the top cell | `signoff/kasadcdriver_top.toml` | `lvs` |
 
 ## Tools
 
@@ -199,13 +215,15 @@ make lef          # the macro's LEF, build/lef/kasadcdriver.lef
 make integration  # the macro in a digital flow: Yosys and OpenROAD read the views and place it
 make antenna      # Magic's antenna check on the whole macro
 make model        # the Verilog-A model, build/model/kasadcdriver.osdi
-make test         # CI: measurement tests, the views, the antenna check, the model, signoff run on every configuration, open items
+make test         # CI: measurement tests, the views, the antenna check, the model, signoff run on every configuration, the cover check, open items
+make cover        # benches/cover.spice anew from the core's and the macro's extractions
+make layout-png   # the layout plot, doc/plots/kasadcdriver_layout.png
 ```
 
 | configuration | checks |
 |---|---|
 | `signoff/kasadcdriver.toml` | every row of the specification and the project's own, on the extracted `fda_core` and `bias_pd` |
-| `signoff/kasadcdriver_top.toml` | the whole drawn macro: DRC, LVS, extraction, its LEF, and the step settling at tt, ss_cold and ff_hot |
+| `signoff/kasadcdriver_top.toml` | the whole drawn macro: DRC, LVS, extraction, its LEF, the step settling and the detector shelf at tt, ss_cold and ff_hot, and the crossed-bias-links fault |
 | `signoff/fda_core.toml` | the drawn core: DRC, LVS, extraction and the differential loop's phase margin at tt, ss_cold and ff_hot |
 | `signoff/bias_pd.toml` | the drawn bias block: DRC, LVS, extraction and its power-down current at 85 C |
 
@@ -216,6 +234,23 @@ Some checks are left out or taken differently, and each is written down here:
   keeps a `tool:` row for it.
 - Mismatch runs only in `signoff/kasadcdriver.toml`, on the rows that ask for samples. The
   configurations of the drawn cells run their rows without mismatch.
+- The rows of `signoff/kasadcdriver.toml` run on the two blocks' own extractions, which cannot
+  see the top cell's cover, ring and wiring. The loop benches add what the macro adds to the
+  core's internal nodes from `benches/cover.spice`, which `benches/cover_caps.py` writes from
+  the core's and the macro's extractions, and `make test` fails when the file no longer matches
+  them. The ports' share is left out; the benches' own sources and 2 pF loads stand there. In
+  runs on the schematic (`make schematic`) the nodes that the schematic names
+  alike (sense, cmc, o1p, o1n, sp, sn) take their share as well, at most 6.2 fF each, and the
+  other capacitors hang on nodes of their own. The detector shelf is also run on the whole
+  macro (`det_shelf_macro`), and the step settling too; the loops cannot be broken there,
+  because the macro joins aop to outp and aon to outn.
+- `make integration` lists OpenROAD's warnings, and fails on any error. In the run that the
+  results name it gave five: `ODB-0220` (the kit's LEF has a NOWIREEXTENSIONATPIN statement,
+  obsolete since LEF 5.6), `ORD-2011` (the macro has no Liberty cell, as an analog macro
+  without timing arcs), `IFP-0028` (the floorplan's core corner snapped to the site grid) and
+  `MPL-0002` twice (the macro placer could align only 2 of 5 and 2 of 4 pins of the instance
+  to the routing track grid; the pins sit where the analog layout puts them, not on the
+  digital grid).
 - `inl_mv` is taken as printed (`as_printed`), because at typical the deviation from the
   best-fit line is a few uV, which signoff would otherwise read as a figure missing its unit's
   prefix. Such a small figure is real, because the resistors have no voltage coefficient in the
@@ -231,7 +266,7 @@ These runs are kept outside CI, and their results are recorded in `doc/`:
 | target | runs | record |
 |---|---|---|
 | `make oneoff` | the one-off runs of the design review | `doc/design_review.rst` |
-| `make crossings` | eight corners beyond the locked four, on the schematic | `doc/corner_crossings.md` |
+| `make crossings` | eight corners beyond the locked four, on the extracted blocks | `doc/corner_crossings.md` |
 | `make mismatch` | 200 mismatch samples of `dc` and `det` at tt and ss_cold | `doc/mismatch.md` |
 | `make schematic` | every bench on the schematic at the locked corners | `doc/extracted.md` |
 | `make plots` | the datasheet's plots from the CI run's output folder | `doc/datasheet.md` |
@@ -240,11 +275,11 @@ These runs are kept outside CI, and their results are recorded in `doc/`:
 
 | path | contents |
 |---|---|
-| `cells/` | one hand-written subcircuit per block, plus `fda_core` (the drawn cell) and the top level |
-| `layout/` | the Magic script that draws `fda_core` |
-| `benches/` | ngspice testbenches, one per bench of `signoff/kasadcdriver.toml`, the model bench and its decks, and the one-off runs |
+| `cells/` | one hand-written subcircuit per block, plus `fda_core` (the drawn core), the top level and its Verilog view |
+| `layout/` | the Magic script that draws the whole macro, and the scripts for its LEF, its antenna check and the OpenROAD read |
+| `benches/` | ngspice testbenches, one per bench of the configurations, the model bench and its decks, the one-off runs, and `cover.spice` with its generator |
 | `model/` | the Verilog-A model |
 | `measure/` | Python measurements that the benches call (best-fit linearity, settling time, THD, bandwidth, the model's fits) |
-| `signoff/` | the locked limits, the configuration and the list of open items |
+| `signoff/` | the locked limits, the four configurations and the list of open items |
 | `tests/` | tests of the measurements, their inputs and the planted faults |
-| `doc/` | datasheet and its plots, design review table, design failures, corner crossings, mismatch, schematic against extracted |
+| `doc/` | datasheet and its plots, the layout plot, design review table, design failures, corner crossings, mismatch, schematic against extracted, and the scripts for the results table, the LEF's pin table and the fill |

@@ -39,38 +39,40 @@ array of 10 kOhm units, so the gain holds across process and temperature.
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit 831f597 (`bash .ci/run` in a fresh clone with
+The figures below come from the CI run of commit 281ff15 (`bash .ci/run` in a fresh clone with
 an empty HOME, 2026-12-25), which ran every bench of `signoff/kasadcdriver.toml` at the four
-locked corners and ended in SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
--40 C, resistors and capacitors high), ss_hot (1.71 V, 85 C, high) and ff_hot (1.89 V, 85 C,
-low). Typical is the tt figure, and worst is the worst over the corners and the 20 fixed-seed
-mismatch samples where a row draws them. The transistor figures come from the extracted layout
-of `fda_core` (capacitance only) with `bias_pd` from its schematic. The model's rows come from
-the behavioural model, fitted at each corner to that same netlist. The tables are printed by
-`doc/results_table.py` from the run's output folder, and the README carries the first of them.
+locked corners and ended in SIGNOFF PASS on every configuration. The corners are tt (1.8 V,
+27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high), ss_hot (1.71 V, 85 C, high) and
+ff_hot (1.89 V, 85 C, low). Typical is the tt figure, and worst is the worst over the corners
+and the 20 fixed-seed mismatch samples where a row draws them. The transistor figures come
+from the extracted layouts of `fda_core` and `bias_pd` (capacitance only), with what the top
+cell adds to the core's nodes (its metal5 cover above all) in the loop benches. The model's
+rows come from the behavioural model, fitted at each corner to that same netlist. The tables
+are printed by `doc/results_table.py` from the run's output folder, and the README carries the
+first of them.
 
 | row | what | limit | typical (tt) | worst | at | unit |
 |---|---|---|---|---|---|---|
-| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009292 | 0.0092918 | tt | % |
-| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009292 | 0.012818 | ff_hot | % |
-| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.00384 | 0.0053707 | ff_hot | mV |
-| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 2.132 (median of 20 samples) | 5.4264 | ff_hot sample 12 | mV |
-| gain_error | Closed-loop gain error against 4 at the macro pins, untrimmed | no limit | 0.01828 | 0.018279 | tt | % |
-| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 78.28 | 98.463 | ss_hot | ns |
-| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.6365 | 0.83018 | ss_cold | us |
-| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 0.8126 | 1.1961 | ss_cold | mV |
-| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.757 (temp=85) | 44.937 | ff_hot temp=85 | nA |
-| supply_current | Supply current, bias branch included | at most 600 | 445.4 | 445.37 | tt | uA |
-| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 78.28 | 77.787 | ff_hot | deg |
-| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 67.7 | 65.407 | ff_hot | deg |
-| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.1839 | -0.19211 | ff_hot | dB |
-| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.3121 (median of 20 samples) | 1.0894 | tt sample 19 | mV |
-| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 898.3 to 903.2 (3sigma of 20 samples) | 898.28 | tt, 3sigma of 20 samples | kOhm |
+| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009264 | 0.0092645 | tt | % |
+| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009264 | 0.012802 | ff_hot | % |
+| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.003826 | 0.0053684 | ff_hot | mV |
+| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 3.074 (median of 20 samples) | 6.9292 | ff_hot sample 16 | mV |
+| gain_error | Closed-loop gain error against 4 at the macro pins, untrimmed | no limit | 0.01821 | 0.018212 | tt | % |
+| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 74.45 | 90.832 | ss_hot | ns |
+| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.6218 | 0.79944 | ss_cold | us |
+| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 0.9354 | 1.453 | ss_cold | mV |
+| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.739 (temp=85) | 44.92 | ff_hot temp=85 | nA |
+| supply_current | Supply current, bias branch included | at most 600 | 447.5 | 447.49 | tt | uA |
+| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 76.74 | 76.41 | ff_hot | deg |
+| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 62.72 | 60.855 | ff_hot | deg |
+| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.2109 | -0.22211 | ff_hot | dB |
+| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.4406 (median of 20 samples) | 1.1465 | tt sample 20 | mV |
+| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 909.1 to 916.1 (3sigma of 20 samples) | 909.14 | tt, 3sigma of 20 samples | kOhm |
 | thd | THD at 10 kHz, 2.0 Vpp differential output (model) | at most -70 | -112.8 | -109.87 | ff_hot | dB |
-| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 0.1024 | 0.10238 | tt | % |
-| noise | Integrated output noise, 1 kHz to 1 MHz, from .noise | at most 220 | 133 | 152.27 | ss_hot | uV |
+| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 0.2318 | 0.26486 | ss_hot | % |
+| noise | Integrated output noise, 1 kHz to 1 MHz, from .noise | at most 220 | 132.4 | 150.45 | ss_hot | uV |
 | thd_stretch | THD at 10 kHz, 2.0 Vpp differential output (model), stretch | at most -76 | -112.8 | -109.87 | ff_hot | dB |
-| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.0071876 | ff_hot vdd=1.71 | mV |
+| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.007171 | ff_hot vdd=1.71 | mV |
 
 Gain error is untrimmed and is the closed-loop gain at the pins against 4, 50 Ohm sources
 included. The power-down current is taken at 85 C at every corner. det_load is the detector's
@@ -80,21 +82,22 @@ The benches print these figures beside their rows:
 
 | figure | typical (tt) | least | greatest | unit | bench |
 |---|---|---|---|---|---|
-| THD at 10 kHz, 2.0 Vpp differential, transistors | -111.3 | -113.3 | -108.3 | dB | model |
-| closed-loop -3 dB bandwidth, transistors | 16.01 | 12.45 | 16.32 | MHz | model |
-| closed-loop -3 dB bandwidth, model | 16.03 | 12.46 | 16.31 | MHz | model |
-| differential loop gain at 10 kHz | 61.86 | 59.93 | 62.22 | dB | model |
-| differential output limit (DC sweep) | 1.774 | 1.602 | 1.782 | V | model |
-| differential loop gain at 1 kHz | 74.8 | 72.46 | 76.82 | dB | dm_loop |
-| differential loop crossover | 12.5 | 9.947 | 12.93 | MHz | dm_loop |
-| common-mode loop crossover | 15.01 | 11.9 | 16.97 | MHz | cm_loop |
+| THD at 10 kHz, 2.0 Vpp differential, transistors | -111.4 | -113.5 | -108.4 | dB | model |
+| closed-loop -3 dB bandwidth, transistors | 16.74 | 13.4 | 17.58 | MHz | model |
+| closed-loop -3 dB bandwidth, model | 16.78 | 13.44 | 17.61 | MHz | model |
+| differential loop gain at 10 kHz | 62 | 60.29 | 62.53 | dB | model |
+| differential output limit (DC sweep) | 1.774 | 1.601 | 1.782 | V | model |
+| differential loop gain at 1 kHz | 74.85 | 72.49 | 76.93 | dB | dm_loop |
+| differential loop crossover | 12.68 | 10.34 | 13.36 | MHz | dm_loop |
+| common-mode loop crossover | 14.67 | 12.15 | 16.8 | MHz | cm_loop |
 
 ## Typical curves
 
 Each plot is drawn by `doc/plots/datasheet.py` from the output folder of the same CI run, at tt
 (1.8 V, 27 C), and the caption of each names its run. The transistor curves come from the
-extracted core with `bias_pd` from its schematic, and the spectrum from the behavioural model
-fitted at that corner.
+extracted `fda_core` and `bias_pd`, and the spectrum from the behavioural model fitted at that
+corner. The loop plot's common-mode curve comes from the Tian probes driven in phase at the
+outputs; it crosses 0 dB near 15 MHz, above the differential loop's crossover near 13 MHz.
 
 ![Differential and common-mode loop gain and phase](plots/ds_loops.png)
 
@@ -112,7 +115,7 @@ fitted at that corner.
 
 **ibias.** Source 10 uA into the pin from a PMOS mirror on the same vdd. The pin is the gate and
 drain of an NMOS diode behind a series switch and sits near 0.71 V at typical (model bench, same
-CI run, extracted core), so the mirror needs that much compliance. In power-down the switch
+CI run, extracted blocks), so the mirror needs that much compliance. In power-down the switch
 opens, the pin draws no current and the mirror's output rises toward vdd. Every bias inside the
 macro scales with this current, so its accuracy sets the supply current and the bandwidth.
 
@@ -139,8 +142,9 @@ given in the table.
 
 The outputs are then high impedance. Each is pulled toward the opposite input through Rf and Rin
 (outp toward inn, 50 kOhm with the source), and the two are joined through the detector's R1 +
-R2 (900 kOhm). At typical each output looks like 45.1 kOhm to the input common mode (the model
-bench's power-down run in the same CI run, extracted core), so a differential input vid leaves
+R2. At typical the model bench's power-down run in the same CI run reads that detector load as
+913 kOhm (extracted blocks), so to a differential input each output looks like 45.1 kOhm
+(50 kOhm in parallel with half the detector load), and a differential input vid leaves
 vod = -0.9 vid on the outputs. The wake-up plot shows this before the release, -0.22 V for a
 0.25 V input. An ADC that samples while the driver is powered down therefore sees an inverted,
 divided copy of the input, not a driven signal.
