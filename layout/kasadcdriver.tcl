@@ -1053,14 +1053,15 @@ proc draw_bias_pd {} {
     lappend drops(pdo) $output
     lappend drops(pdbo) $input
 
-    # vbn clamp
-    set x 8.36
-    lassign [bias_nmos XMDV 1 $x $nmos_y] drain gate
-    bias_nmos_source 1 $x $nmos_y
-    bias_drop $drain [expr {$nmos_y + 0.105}] $track(vbn)
-    bias_drop $gate [expr {$nmos_y - 0.145}] $track(pdo)
-    lappend drops(vbn) $drain
-    lappend drops(pdo) $gate
+    # vbn and vcn clamps, each beside the device that sets its line
+    foreach {name x line} {XMDV 8.36 vbn XMDC 42.45 vcn} {
+        lassign [bias_nmos $name 1 $x $nmos_y] drain gate
+        bias_nmos_source 1 $x $nmos_y
+        bias_drop $drain [expr {$nmos_y + 0.105}] $track($line)
+        bias_drop $gate [expr {$nmos_y - 0.145}] $track(pdo)
+        lappend drops($line) $drain
+        lappend drops(pdo) $gate
+    }
 
     # input switch, ibias straight down to the bottom edge
     set x 11.69
@@ -1084,15 +1085,6 @@ proc draw_bias_pd {} {
         lappend drops($line) $drain
         lappend drops(pdbo) $gate
     }
-
-    # vcn clamp
-    set x 42.45
-    lassign [bias_nmos XMDC 1 $x $nmos_y] drain gate
-    bias_nmos_source 1 $x $nmos_y
-    bias_drop $drain [expr {$nmos_y + 0.105}] $track(vcn)
-    bias_drop $gate [expr {$nmos_y - 0.145}] $track(pdo)
-    lappend drops(vcn) $drain
-    lappend drops(pdo) $gate
 
     # vcn weak diode, drain joined to the gate contact
     set x 46.865
