@@ -69,6 +69,13 @@ proc via {from to x y} {
 }
 
 # A port label on a drawn shape of the current cell.
+# via1 on a 0.23 um source/drain stripe, with its metal1 and metal2 pads
+proc stripe_cut {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -180,12 +187,8 @@ proc stage1_via {from to x d} {
     via $from $to $x [stage1_y $d]
 }
 
-# via1 on a 0.23 um source/drain stripe
 proc stage1_cut {x d} {
-    set y [stage1_y $d]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    stripe_cut $x [stage1_y $d]
 }
 
 # A generated device with its lower-left corner at (x, d), turned a quarter
@@ -678,13 +681,6 @@ proc erramp_device {name generator x y args} {
     magic::gencell sky130::$generator $name {*}$args
 }
 
-# via1 on a 0.23 um source/drain stripe
-proc erramp_cut {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 proc erramp_tap {type x1 y1 x2 y2} {
     rect ${type}diff $x1 $y1 $x2 $y2
     rect ${type}diffcont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
@@ -761,7 +757,7 @@ proc draw_cm_erramp {} {
     foreach {x y} {56.095 48.6 67.825 48.6 72.815 48.6 77.425 48.6
                    57.985 49.4 68.315 49.4 72.325 49.4
                    63.655 50.2 69.325 50.2 71.315 50.2} {
-        erramp_cut $x $y
+        stripe_cut $x $y
     }
     rect metal2 55.965 48.4 77.555 48.8
     rect metal2 57.855 49.2 72.455 49.6
@@ -784,16 +780,16 @@ proc draw_cm_erramp {} {
     rect metal1 73.82 31.4 74.3 32.02
     rect metal1 87.3 31.4 87.79 32.02
     foreach x {78.515 83.095} {
-        erramp_cut $x 29.5
+        stripe_cut $x 29.5
     }
     rect metal2 78.385 29.3 83.225 29.7
     foreach x {73.935 76.225 85.385 87.675} {
-        erramp_cut $x 30.3
+        stripe_cut $x 30.3
     }
     rect metal2 70.02 30.1 87.805 30.5
     via metal2 metal3 70.32 30.3
     rect metal3 70.12 30.3 70.52 51.6
-    erramp_cut 80.805 31.1
+    stripe_cut 80.805 31.1
     rect metal2 74.9 30.9 80.935 31.3
 
     # output, from the mirror down to the pair
@@ -808,12 +804,12 @@ proc draw_cm_erramp {} {
     # vs on the middle fingers, vref on the outer ones
     rect metal1 78.68 31.79 82.93 32.02
     rect metal1 80.58 31.79 81.03 32.66
-    erramp_cut 80.805 32.5
+    stripe_cut 80.805 32.5
     rect metal2 80.675 32.3 89.0 32.7
     pin vs metal2 88.0 32.2 89.0 32.8
     foreach x {76.39 83.26} {
         rect metal1 $x 31.79 [expr {$x + 1.96}] 33.66
-        erramp_cut [expr {$x + 0.98}] 33.3
+        stripe_cut [expr {$x + 0.98}] 33.3
     }
     rect metal2 77.24 33.1 89.0 33.5
     pin vref metal2 88.0 33.0 89.0 33.6
@@ -823,11 +819,11 @@ proc draw_cm_erramp {} {
     rect metal1 78.4 28.44 78.63 29.13
     erramp_tap psub 81.3 0.6 81.9 28.5
     rect metal1 81.2 0 82.0 28.5
-    erramp_cut 79.805 24.0
-    erramp_cut 81.6 24.0
+    stripe_cut 79.805 24.0
+    stripe_cut 81.6 24.0
     rect metal2 79.675 23.8 81.73 24.2
     rect metal1 78.68 22.0 79.64 23.28
-    erramp_cut 79.16 22.3
+    stripe_cut 79.16 22.3
     rect metal2 79.03 22.1 89.0 22.5
     pin vbn metal2 88.0 21.8 89.0 22.8
 }
@@ -856,16 +852,9 @@ proc bias_drop {x y1 track} {
     via metal1 metal2 $x $track
 }
 
-# via1 on a 0.23 um source/drain stripe
-proc bias_cut {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # metal2 from a stripe's via1 straight into a rail
 proc bias_strap {x y rail} {
-    bias_cut $x $y
+    stripe_cut $x $y
     rect metal2 [expr {$x - 0.13}] [expr {min($y, $rail)}] [expr {$x + 0.13}] [expr {max($y, $rail)}]
     via metal1 metal2 $x $rail
 }
@@ -1028,8 +1017,8 @@ proc draw_bias_pd {} {
     set bar_y [expr {($pair_bar_low + $pair_bar_high) / 2.0}]
     set join_x [expr {$pair_stripe(1) + 0.34}]
     set join_y [expr {$pair_y + $pair_half - 0.7}]
-    bias_cut $pair_stripe(1) $join_y
-    bias_cut $join_x $bar_y
+    stripe_cut $pair_stripe(1) $join_y
+    stripe_cut $join_x $bar_y
     rect metal2 [expr {$pair_stripe(1) - 0.13}] $join_y [expr {$pair_stripe(1) + 0.13}] $bar_y
     rect metal2 [expr {$pair_stripe(1) - 0.13}] [expr {$bar_y - 0.16}] [expr {$join_x + 0.13}] [expr {$bar_y + 0.16}]
 
