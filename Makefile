@@ -3,14 +3,23 @@
 CONFIG := signoff/kasadcdriver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
-PYTHON ?= python3
+# Our own Python environment, so the commands work where the system Python refuses pip.
+# The configurations call the same interpreter by this path.
+PYTHON := .venv/bin/python
 
 # The main job: every view built from source, then the driver at typical (function, DC
 # transfer and step settling) on the extracted layout.
-all: views model
+all: $(PYTHON) views model
 	signoff sim $(CONFIG) func dc step --corner tt --samples 0
 
 views: gds lef integration
+
+$(PYTHON): requirements.txt
+	rm -rf .venv
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt \
+		|| { rm -rf .venv; exit 1; }
+	touch $@
 
 # the Verilog-A model, compiled for ngspice
 model: build/model/kasadcdriver.osdi
@@ -63,14 +72,14 @@ antenna: gds
 	! grep -A3 "Antenna violation" build/antenna/magic.log
 	@echo "antenna check: no violation"
 
-test: pytest views antenna model signoff cover-check
+test: $(PYTHON) pytest views antenna model signoff cover-check
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(PYTHON)
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
@@ -83,22 +92,22 @@ oneoff: r6-source
 # The capacitance that the whole macro adds to the core's own nodes (the metal5 cover, the
 # ring, the top-level wiring), which the loop benches include: written from the two
 # extractions, and checked against them after CI's signoff runs.
-cover: gds
+cover: gds $(PYTHON)
 	signoff run signoff/fda_core.toml --only pex
 	signoff run signoff/kasadcdriver_top.toml --only pex
 	$(PYTHON) benches/cover_caps.py > benches/cover.spice
 
-cover-check:
+cover-check: $(PYTHON)
 	$(PYTHON) benches/cover_caps.py > build/cover.spice
 	diff benches/cover.spice build/cover.spice
 
-r6-source: gds
+r6-source: gds $(PYTHON)
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 	signoff sim $(CONFIG) dc --corner tt --samples 0 --at rsrc=0.001
 
 # crossing corners outside the locked four, recorded in doc/corner_crossings.md
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_cold,ss_cold_rc_low,ss_hot_rc_low,ff_hot_low_rc_high
-crossings: gds
+crossings: gds $(PYTHON)
 	signoff sim benches/crossings.toml det func dc step wake startup dm_loop cm_loop --corner $(CROSSINGS) --samples 0
 
 # the layout plot in the README, drawn from the GDS by KLayout
@@ -106,16 +115,16 @@ layout-png: gds
 	$(PYTHON_EXE) doc/plots/layout.py build/gds/kasadcdriver.gds doc/plots/kasadcdriver_layout.png
 
 # every bench on the schematic at the locked corners, beside the extracted figures in doc/extracted.md
-schematic:
+schematic: $(PYTHON)
 	signoff sim $(CONFIG) func dc step wake startup supply dm_loop cm_loop det noise model --corner $(CORNERS) --schematic
 
 # 200 fixed-seed mismatch samples, recorded in doc/mismatch.md
-mismatch: gds
+mismatch: gds $(PYTHON)
 	signoff sim $(CONFIG) dc det --corner tt,ss_cold --samples 200
 	$(PYTHON) -m measure.spread build/signoff/kasadcdriver.sim.dc+det/spec/values.csv cm_error det_mismatch
 
 # the datasheet's plots, from the output folder of signoff run on the project configuration
-plots: gds
+plots: gds $(PYTHON)
 	$(PYTHON) doc/plots/datasheet.py build/signoff/kasadcdriver
 
 clean:
