@@ -52,8 +52,9 @@ array set layer_above {li metal1 metal1 metal2 metal2 metal3 metal3 metal4 metal
 array set cut_half {viali 0.1 via1 0.15 via2 0.16 via3 0.2 via4 0.6}
 array set pad_half {viali 0.2 via1 0.25 via2 0.3 via3 0.35 via4 0.8}
 
-# A via stack from layer "from" up to layer "to", centred on (x, y).
-proc via {from to x y} {
+# A via stack from layer "from" up to layer "to", centred on (x, y). With a
+# net, its pads in the macro's edge band become shapes of that net's LEF pin.
+proc via {from to x y {net ""}} {
     global cut_above layer_above cut_half pad_half
     set layer $from
     while {$layer ne $to} {
@@ -61,8 +62,13 @@ proc via {from to x y} {
         set cut $cut_above($layer)
         set p $pad_half($cut)
         set c $cut_half($cut)
-        rect $layer [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-        rect $next [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+        foreach pad [list $layer $next] {
+            if {$net eq ""} {
+                rect $pad [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+            } else {
+                band_rect $net $pad [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+            }
+        }
         rect $cut [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
         set layer $next
     }
@@ -1352,17 +1358,82 @@ set ring_width 3.0
 set ring_gap 1.6
 set ring_inner [expr {2 * $ring_width + $ring_gap}]
 set channel_pitch 1.2
+# metal5 spacing between the vss ring's bands and the cover
+set cover_gap 1.6
+
+# routing tracks of the kit's technology LEF, sky130_fd_sc_hd
+array set track_pitch {metal2 0.46 metal3 0.68}
+array set track_offset {metal2 0.23 metal3 0.34}
+
+proc on_track {layer value} {
+    global track_pitch track_offset
+    set pitch $track_pitch($layer)
+    set offset $track_offset($layer)
+    return [expr {$offset + round(($value - $offset) / $pitch) * $pitch}]
+}
+
+# The macro's abstract: pin directions and uses, and every shape of a supply
+# net that lies between the ring's inside and the cell's edge. layout/lef.tcl
+# writes the supply pins and the obstructions of the LEF from it.
+array set lef_layer {li li1 metal1 met1 metal2 met2 metal3 met3 metal4 met4 metal5 met5}
+set abstract {}
+
+proc band_rect {net layer x1 y1 x2 y2} {
+    global lef_layer abstract inside
+    rect $layer $x1 $y1 $x2 $y2
+    lassign $inside ix1 iy1 ix2 iy2
+    set parts {}
+    if {$x1 < $ix1} { lappend parts [list $x1 $y1 [expr {min($x2, $ix1)}] $y2] }
+    if {$x2 > $ix2} { lappend parts [list [expr {max($x1, $ix2)}] $y1 $x2 $y2] }
+    set middle_x1 [expr {max($x1, $ix1)}]
+    set middle_x2 [expr {min($x2, $ix2)}]
+    if {$middle_x1 < $middle_x2} {
+        if {$y1 < $iy1} { lappend parts [list $middle_x1 $y1 $middle_x2 [expr {min($y2, $iy1)}]] }
+        if {$y2 > $iy2} { lappend parts [list $middle_x1 [expr {max($y1, $iy2)}] $middle_x2 $y2] }
+    }
+    foreach part $parts {
+        lappend abstract [list shape $net $lef_layer($layer) {*}[lmap value $part {format %.3f $value}]]
+    }
+}
+
+proc write_abstract {path} {
+    global abstract inside window
+    set file [open $path w]
+    puts $file [list inside {*}[lmap value $inside {format %.3f $value}]]
+    puts $file [list window {*}[lmap value $window {format %.3f $value}]]
+    foreach entry $abstract {
+        puts $file $entry
+    }
+    close $file
+}
+
+# A signal pin on a routing track, from the cell's edge to the ring's inside
+proc edge_pin {name direction layer x1 y1 x2 y2} {
+    pin $name $layer $x1 $y1 $x2 $y2
+    lappend ::abstract [list direction $name $direction] [list use $name signal]
+}
+
+# A bottom pin: a metal3 line coming down at x_from jogs along y_via to a
+# metal2 track, which runs down to the edge.
+proc bottom_pin {name x_from y_via} {
+    global ring_inner
+    set x [on_track metal2 $x_from]
+    rect metal3 [expr {min($x, $x_from) - 0.3}] [expr {$y_via - 0.3}] [expr {max($x, $x_from) + 0.3}] [expr {$y_via + 0.3}]
+    via metal2 metal3 $x $y_via
+    rect metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$y_via + 0.3}]
+    edge_pin $name input metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $ring_inner
+}
 
 # A via4 row along a met4 strap that ends on a met5 ring side
-proc via4_row {x1 x2 y} {
+proc via4_row {x1 x2 y net} {
     # the 1 nm slack keeps the last cut of a strap exactly 2 um wide
     for {set x [expr {$x1 + 1.0}]} {$x <= $x2 - 0.999} {set x [expr {$x + 2.0}]} {
-        via metal4 metal5 $x $y
+        via metal4 metal5 $x $y $net
     }
 }
 
 proc draw_kasadcdriver {} {
-    global ring_width ring_gap ring_inner channel_pitch
+    global ring_width ring_gap ring_inner channel_pitch cover_gap inside window
 
     # pins and outlines of the two cells
     set core [outline_of fda_core]
@@ -1386,11 +1457,23 @@ proc draw_kasadcdriver {} {
     set core_height [expr {[lindex $core 3] - [lindex $core 1]}]
     set core_x [expr {$ring_inner + $margin}]
     set core_y [expr {$ring_inner + $margin + $bias_height + $channel}]
+
+    # The core is raised until its centre line, about which outp and outn and
+    # inp and inn are mirror images, lies halfway between two metal3 tracks, so
+    # that both pins of each pair can sit on tracks as mirror images too.
+    set centre [expr {([lindex $core_pin(outp) 1] + [lindex $core_pin(outp) 3]
+        + [lindex $core_pin(outn) 1] + [lindex $core_pin(outn) 3]) / 4.0 - [lindex $core 1]}]
+    set axis [expr {ceil(($core_y + $centre) / 0.34 - 1e-6) * 0.34}]
+    set core_y [expr {$axis - $centre}]
+
     set strap_room 4.0
     set width [expr {$core_x + $core_width + $strap_room + $ring_inner}]
     set height [expr {$core_y + $core_height + $margin + $ring_inner}]
     set dx [expr {$core_x - [lindex $core 0]}]
     set dy [expr {$core_y - [lindex $core 1]}]
+    set inside [list $ring_inner $ring_inner [expr {$width - $ring_inner}] [expr {$height - $ring_inner}]]
+    lassign $::detector_box hx1 hy1 hx2 hy2
+    set window [list [expr {$hx1 + $dx}] [expr {$hy1 + $dy}] [expr {$hx2 + $dx}] [expr {$hy2 + $dy}]]
 
     set pin_low 1e9
     set pin_high -1e9
@@ -1408,36 +1491,42 @@ proc draw_kasadcdriver {} {
     place bias_pd $bias_x $bias_y
 
     # Supply ring: vdd outside, vss inside, sides on metal4 and top and
-    # bottom on metal5, joined by via4 at the corners. The vss ring's
-    # metal5 fills the whole inside as a shield over the core.
+    # bottom on metal5, joined by via4 at the corners. The ring is the
+    # macro's power: a chip's grid lands on its sides and bands.
     set outer [list 0 0 $width $height]
     set inner [list [expr {$ring_width + $ring_gap}] [expr {$ring_width + $ring_gap}] \
         [expr {$width - $ring_width - $ring_gap}] [expr {$height - $ring_width - $ring_gap}]]
     foreach {net box} [list vdd $outer vss $inner] {
         lassign $box x1 y1 x2 y2
-        rect metal4 $x1 $y1 [expr {$x1 + $ring_width}] $y2
-        rect metal4 [expr {$x2 - $ring_width}] $y1 $x2 $y2
-        if {$net eq "vdd"} {
-            rect metal5 $x1 $y1 $x2 [expr {$y1 + $ring_width}]
-            rect metal5 $x1 [expr {$y2 - $ring_width}] $x2 $y2
-        } else {
-            rect metal5 $x1 $y1 $x2 $y2
-            # The shield stays open over the detector: over its MIM top plates,
-            # which are sense, it put 107 fF on sense against about 85 fF of
-            # room below the shelf limit. The LEF still obstructs metal5 there,
-            # as the ring's metal5 spans the whole cell.
-            lassign $::detector_box hx1 hy1 hx2 hy2
-            box [um [expr {$hx1 + $dx}]] [um [expr {$hy1 + $dy}]] [um [expr {$hx2 + $dx}]] [um [expr {$hy2 + $dy}]]
-            erase metal5
-        }
+        band_rect $net metal4 $x1 $y1 [expr {$x1 + $ring_width}] $y2
+        band_rect $net metal4 [expr {$x2 - $ring_width}] $y1 $x2 $y2
+        band_rect $net metal5 $x1 $y1 $x2 [expr {$y1 + $ring_width}]
+        band_rect $net metal5 $x1 [expr {$y2 - $ring_width}] $x2 $y2
         foreach x [list [expr {$x1 + $ring_width / 2.0}] [expr {$x2 - $ring_width / 2.0}]] {
-            for {set y [expr {$y1 + $ring_width / 2.0}]} {$y < $y2} {set y [expr {$y + ($net eq "vdd" ? $y2 - $y1 - $ring_width : 4.0)}]} {
-                via metal4 metal5 $x $y
+            foreach y [list [expr {$y1 + $ring_width / 2.0}] [expr {$y2 - $ring_width / 2.0}]] {
+                via metal4 metal5 $x $y $net
             }
         }
     }
 
-    # core supplies: vss into the shield, vdd through it to the outer ring
+    # Metal5 cover over the inside, a shield for the Miller plates and the
+    # lag node. It is drawn apart from the vss bands, so that the vss pin stays
+    # on the ring, and is tied to vss through the core's vss strap. It stays
+    # open over the detector: over the MIM top plates, which are sense, it put
+    # 107 fF on sense against about 85 fF of room below the shelf limit. The
+    # LEF obstructs metal5 over the whole inside, window included.
+    set cover [expr {$ring_inner + $cover_gap}]
+    rect metal5 $cover $cover [expr {$width - $cover}] [expr {$height - $cover}]
+    lassign $window hx1 hy1 hx2 hy2
+    box [um $hx1] [um $hy1] [um $hx2] [um $hy2]
+    erase metal5
+    lassign $core_pin(vss) x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0 + $dx}]
+    for {set y [expr {$y1 + $dy + 2.0}]} {$y < $y2 + $dy - 2.0} {set y [expr {$y + 10.0}]} {
+        via metal4 metal5 $x $y
+    }
+
+    # core supplies up to the ring's top bands, vdd under the vss band
     foreach net {vss vdd} {
         lassign $core_pin($net) x1 y1 x2 y2 layer
         set x1 [expr {$x1 + $dx}]
@@ -1448,8 +1537,8 @@ proc draw_kasadcdriver {} {
         } else {
             set end [expr {$height - $ring_width / 2.0}]
         }
-        rect metal4 $x1 [expr {$top - 1.0}] $x2 [expr {$end + 0.8}]
-        via4_row $x1 $x2 $end
+        band_rect $net metal4 $x1 [expr {$top - 1.0}] $x2 [expr {$end + 0.8}]
+        via4_row $x1 $x2 $end $net
     }
 
     # bias block supplies out to the ring's metal4 sides
@@ -1462,8 +1551,8 @@ proc draw_kasadcdriver {} {
         } else {
             set ring_x [expr {$ring_width + $ring_gap + $ring_width / 2.0}]
         }
-        rect $layer [expr {$ring_x - 0.8}] [expr {$y - $half}] [expr {$x1 + $bx + 0.5}] [expr {$y + $half}]
-        via $layer metal4 $ring_x $y
+        band_rect $net $layer [expr {$ring_x - 0.8}] [expr {$y - $half}] [expr {$x1 + $bx + 0.5}] [expr {$y + $half}]
+        via $layer metal4 $ring_x $y $net
     }
 
     # bias lines across the channel, one metal2 track each
@@ -1485,65 +1574,82 @@ proc draw_kasadcdriver {} {
         set track [expr {$track + $channel_pitch}]
     }
 
-    # Edge pins, in the order of the schematic's ports. Each runs straight
-    # out from its cell's pin on the same layer and width.
-    set right_edge $width
+    # Edge pins, in the order of the schematic's ports. Left and right pins
+    # are on metal3 and bottom pins on metal2, each centred on a routing track.
+    # The pins of each pair are mirror images about the core's centre line.
+    set via_x [expr {$ring_inner + 0.6}]
+    lassign $core_pin(inp) x1 y1 x2 y2
+    set pin_y(inp) [on_track metal3 [expr {($y1 + $y2) / 2.0 + $dy}]]
+    set pin_y(inn) [expr {2.0 * $axis - $pin_y(inp)}]
     foreach name {inp inn} {
         lassign $core_pin($name) x1 y1 x2 y2 layer
-        rect $layer 0 [expr {$y1 + $dy}] [expr {$x1 + $dx + 0.5}] [expr {$y2 + $dy}]
-        pin $name $layer 0 [expr {$y1 + $dy}] 1.0 [expr {$y2 + $dy}]
+        set y [expr {($y1 + $y2) / 2.0 + $dy}]
+        rect $layer [expr {$via_x - 0.3}] [expr {$y1 + $dy}] [expr {$x1 + $dx + 0.5}] [expr {$y2 + $dy}]
+        via $layer metal3 $via_x $y
+        rect metal3 [expr {$via_x - 0.3}] [expr {min($y, $pin_y($name)) - 0.3}] \
+            [expr {$via_x + 0.3}] [expr {max($y, $pin_y($name)) + 0.3}]
+        rect metal3 0 [expr {$pin_y($name) - 0.5}] [expr {$via_x + 0.3}] [expr {$pin_y($name) + 0.5}]
+        edge_pin $name input metal3 0 [expr {$pin_y($name) - 0.5}] $ring_inner [expr {$pin_y($name) + 0.5}]
     }
 
     # aop and aon join outp and outn by equal straps on the core's right edge
+    set right_edge $width
+    lassign $core_pin(outp) x1 y1 x2 y2
+    set pin_y(outp) [on_track metal3 [expr {($y1 + $y2) / 2.0 + $dy}]]
+    set pin_y(outn) [expr {2.0 * $axis - $pin_y(outp)}]
     foreach {driven loaded} {aop outp aon outn} {
         lassign $core_pin($driven) ax1 ay1 ax2 ay2 alayer
         lassign $core_pin($loaded) x1 y1 x2 y2 layer
         set edge [expr {$core_x + $core_width}]
         set strap_x [expr {$edge + 1.5}]
         rect $alayer [expr {$ax2 + $dx - 0.5}] [expr {$ay1 + $dy}] [expr {$strap_x + 0.5}] [expr {$ay2 + $dy}]
-        rect $layer [expr {$x2 + $dx - 0.5}] [expr {$y1 + $dy}] $right_edge [expr {$y2 + $dy}]
+        rect $layer [expr {$x2 + $dx - 0.5}] [expr {$y1 + $dy}] [expr {$strap_x + 0.5}] [expr {$y2 + $dy}]
         set ya [expr {($ay1 + $ay2) / 2.0 + $dy}]
         set yb [expr {($y1 + $y2) / 2.0 + $dy}]
+        set yp $pin_y($loaded)
         if {$alayer ne "metal3"} { via $alayer metal3 $strap_x $ya }
         if {$layer ne "metal3"} { via $layer metal3 $strap_x $yb }
-        vwire metal3 $strap_x $ya $yb 1.0
-        pin $loaded $layer [expr {$right_edge - 1.0}] [expr {$y1 + $dy}] $right_edge [expr {$y2 + $dy}]
+        vwire metal3 $strap_x [expr {min($ya, $yb, $yp)}] [expr {max($ya, $yb, $yp)}] 1.0
+        rect metal3 [expr {$strap_x - 0.5}] [expr {$yp - 0.5}] $right_edge [expr {$yp + 0.5}]
+        edge_pin $loaded output metal3 [expr {$right_edge - $ring_inner}] [expr {$yp - 0.5}] $right_edge [expr {$yp + 0.5}]
     }
+
+    # bottom pins come down on metal3 to just inside the ring
+    set via_y [expr {$ring_inner + 0.5}]
 
     # vocm straight down past the bias block, or round its right side
     lassign $core_pin(vocm) x1 y1 x2 y2 layer
     set x [expr {($x1 + $x2) / 2.0 + $dx}]
     set half [expr {max(0.5, ($x2 - $x1) / 2.0)}]
     if {$x + $half > $bias_x - 1.0 && $x - $half < $bias_x + $bias_width + 1.0} {
-        set jog [expr {$bias_x + $bias_width + 2.0}]
+        set jog [on_track metal2 [expr {$bias_x + $bias_width + 2.0}]]
         to_metal3 $layer $x [expr {$y1 + $dy + 0.35}]
         vwire metal3 $x [expr {$y1 + $dy + 0.35}] $track 0.4
         via metal2 metal3 $x $track
         hwire metal2 $x $jog $track 0.5
         via metal2 metal3 $jog $track
-        vwire metal3 $jog 0 $track 1.0
-        pin vocm metal3 [expr {$jog - 0.5}] 0 [expr {$jog + 0.5}] 1.0
+        vwire metal3 $jog $via_y $track 1.0
+        bottom_pin vocm $jog $via_y
     } else {
-        rect $layer [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$y1 + $dy + 0.5}]
-        pin vocm $layer [expr {$x - $half}] 0 [expr {$x + $half}] 1.0
+        to_metal3 $layer $x [expr {$y1 + $dy + 0.35}]
+        vwire metal3 $x $via_y [expr {$y1 + $dy + 0.35}] 0.4
+        bottom_pin vocm $x $via_y
     }
 
-    # ibias and pd leave the bias block on narrow tracks, widened to 1 um for the edge
+    # ibias and pd leave the bias block on narrow metal3
     foreach name {ibias pd} {
         lassign $bias_pin($name) x1 y1 x2 y2 layer
         set x [expr {($x1 + $x2) / 2.0 + $bx}]
-        rect $layer [expr {$x1 + $bx}] 2.0 [expr {$x2 + $bx}] [expr {$y1 + $by + 0.5}]
-        rect $layer [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2.0
-        pin $name $layer [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
+        rect $layer [expr {$x1 + $bx}] $via_y [expr {$x2 + $bx}] [expr {$y1 + $by + 0.5}]
+        bottom_pin $name $x $via_y
     }
 
-    # Supply pins at the left edge. vss leaves its ring on metal3, under the vdd ring.
-    set y [expr {$height / 2.0}]
-    pin vdd metal4 0 [expr {$y - 1.0}] $ring_width [expr {$y + 1.0}]
-    set ring_x [expr {$ring_width + $ring_gap + $ring_width / 2.0}]
-    via metal3 metal4 $ring_x $y
-    rect metal3 0 [expr {$y - 1.0}] $ring_x [expr {$y + 1.0}]
-    pin vss metal3 0 [expr {$y - 1.0}] 1.0 [expr {$y + 1.0}]
+    # Supply ports on the left sides of the two rings. The LEF's supply pins
+    # are the whole ring, from the abstract.
+    pin vdd metal4 0 0 $ring_width $height
+    pin vss metal4 [expr {$ring_width + $ring_gap}] [expr {$ring_width + $ring_gap}] \
+        $ring_inner [expr {$height - $ring_width - $ring_gap}]
+    lappend ::abstract {direction vdd inout} {use vdd power} {direction vss inout} {use vss ground}
 }
 
 # Each block is drawn into its own cell, then placed and wired in the top cells.
@@ -1561,4 +1667,7 @@ draw_kasadcdriver
 load $::env(CELL)
 select top cell
 gds write $::env(CELL).gds
+if {$::env(CELL) eq "kasadcdriver"} {
+    write_abstract kasadcdriver.abstract
+}
 quit -noprompt
