@@ -76,7 +76,8 @@ test: $(PYTHON) pytest views antenna model signoff cover-check
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-pytest: $(PYTHON)
+# the measurement tests, and the tests of the built LEF
+pytest: $(PYTHON) lef
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(PYTHON)

@@ -1,9 +1,22 @@
-"""Prints the macro's size and a pin table (side and metal of each pin) from its LEF, as Markdown."""
+"""Prints the macro's size and a pin table (side, metal and direction of each pin) from its LEF, as Markdown."""
 import re
 import sys
 
 
+def shapes_of(body):
+    shapes = []
+    layer = None
+    for line in body.splitlines():
+        words = line.replace(";", " ").split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            shapes.append((layer, *map(float, words[1:5])))
+    return shapes
+
+
 def parse(text):
+    """Size, pins as (name, direction, use, shapes), and obstruction shapes."""
     size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
     if size is None:
         raise ValueError("no SIZE in the LEF")
@@ -11,20 +24,16 @@ def parse(text):
     pins = []
     for match in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
         name, body = match.group(1), match.group(2)
-        shapes = []
-        layer = None
-        for line in body.splitlines():
-            words = line.split()
-            if words[:1] == ["LAYER"]:
-                layer = words[1]
-            elif words[:1] == ["RECT"]:
-                shapes.append((layer, *map(float, words[1:5])))
+        direction = re.search(r"^\s*DIRECTION\s+(\w+)\s*;", body, re.M)
+        use = re.search(r"^\s*USE\s+(\w+)\s*;", body, re.M)
+        shapes = shapes_of(body)
         if not shapes:
             raise ValueError(f"pin {name} has no shape")
-        pins.append((name, shapes))
+        pins.append((name, direction and direction.group(1), use and use.group(1), shapes))
     if not pins:
         raise ValueError("no PIN in the LEF")
-    return width, height, pins
+    obstruction = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", text, re.M | re.S)
+    return width, height, pins, shapes_of(obstruction.group(1)) if obstruction else []
 
 
 def edge_of(shape, width, height):
@@ -38,11 +47,17 @@ def edge_of(shape, width, height):
 
 def main():
     with open(sys.argv[1]) as lef:
-        width, height, pins = parse(lef.read())
+        width, height, pins, _ = parse(lef.read())
     print(f"Size {width:.3f} um x {height:.3f} um ({width * height:.0f} um2).\n")
-    print("| pin | side | metal | width on the edge (um) |")
-    print("|---|---|---|---|")
-    for name, shapes in pins:
+    print("| pin | direction | side | metal | width on the edge (um) |")
+    print("|---|---|---|---|---|")
+    for name, direction, use, shapes in pins:
+        if direction is None:
+            sys.exit(f"error: pin {name} has no direction")
+        if use in ("POWER", "GROUND"):
+            metals = ", ".join(sorted({shape[0] for shape in shapes if shape[0] in ("met4", "met5")}))
+            print(f"| {name} | {use.lower()} | ring | {metals} | |")
+            continue
         on_edge = [(shape, edge_of(shape, width, height)) for shape in shapes]
         on_edge = [(shape, side) for shape, side in on_edge if side]
         if not on_edge:
@@ -50,7 +65,7 @@ def main():
         shape, side = max(on_edge, key=lambda item: max(item[0][3] - item[0][1], item[0][4] - item[0][2]))
         layer, x1, y1, x2, y2 = shape
         span = (y2 - y1) if side in ("left", "right") else (x2 - x1)
-        print(f"| {name} | {side} | {layer} | {span:.2f} |")
+        print(f"| {name} | {direction.lower()} | {side} | {layer} | {span:.2f} |")
 
 
 if __name__ == "__main__":
