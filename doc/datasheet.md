@@ -204,34 +204,43 @@ model's output limit rather than at the rails.
 
 ## Physical data
 
-The size and the pins come from the macro's LEF, `build/lef/kasadcdriver.lef`, which `make lef`
-writes with Magic's `lef write -hide`, printed by `python3 doc/lef_pins.py
-build/lef/kasadcdriver.lef` on the commit of the CI run named above.
+The size and the pins come from the macro's LEF, `build/lef/kasadcdriver.lef`, printed by
+`python3 doc/lef_pins.py build/lef/kasadcdriver.lef` after `make lef` on the commit of the CI
+run named above. `make lef` writes the signal pins with Magic's `lef write -hide`, and the
+supply pins and the obstructions from the abstract that the layout script keeps of its ring.
 
 | parameter | value |
 |---|---|
-| size | 212.2 um x 188.6 um (40,021 um2) |
+| size | SIZE_FIGURE |
 | layers used | up to metal5: MIM capacitors on metal3, the supply ring on metal4 and metal5 |
-| obstructions | every layer from the n-well to metal5 over the whole cell, metal5 included |
-| supply ring | vdd outside, vss inside, 3 um wide, sides on metal4, top and bottom on metal5 |
-| metal5 cover | the vss ring's metal5 over the whole inside, open over the detector |
+| supply ring | vdd outside, vss inside, 3 um wide with a 1.6 um gap, sides on metal4, top and bottom on metal5 |
+| obstructions | one rectangle per layer, n-well to metal5, over the inside of the vss ring (7.6 um in from each edge) |
+| metal5 cover | a vss shield over the inside, 1.6 um clear of the vss ring's bands, open over the detector |
 
-| pin | side | metal | width on the edge (um) |
-|---|---|---|---|
-| inp | left | met2 | 1.20 |
-| inn | left | met2 | 1.20 |
-| outp | right | met2 | 1.20 |
-| outn | right | met2 | 1.20 |
-| vocm | bottom | met3 | 1.00 |
-| ibias | bottom | met3 | 1.00 |
-| pd | bottom | met3 | 1.00 |
-| vdd | left | met4 | 153.75 |
-| vss | left | met3 | 2.00 |
+| pin | direction | side | metal | width on the edge (um) |
+|---|---|---|---|---|
+| inp | input | left | met3 | 1.00 |
+| inn | input | left | met3 | 1.00 |
+| outp | output | right | met3 | 1.00 |
+| outn | output | right | met3 | 1.00 |
+| vocm | input | bottom | met2 | 1.00 |
+| ibias | input | bottom | met2 | 1.00 |
+| pd | input | bottom | met2 | 1.00 |
+| vdd | power | ring | met4, met5 | |
+| vss | ground | ring | met4, met5 | |
 
-vdd's pin is the whole left side of the outer ring, which the LEF gives as the pin's shape, and
-the ring runs round all four sides, so vdd can be reached on metal4 or metal5 anywhere along
-it. vss leaves its inner ring on metal3 under the vdd ring. `cells/kasadcdriver.v` is the
-Verilog view, a module with the same pins and nothing inside, vdd and vss as inout.
+Each signal pin runs from the cell's edge to the inside of the ring, 7.6 um, on the layer
+whose preferred direction leaves that edge, and is centred on a routing track of the kit's
+standard-cell technology LEF (metal3 at 0.34 um plus a multiple of 0.68 um from the bottom
+edge, metal2 at 0.23 um plus a multiple of 0.46 um from the left edge). inp and inn, and outp
+and outn, are mirror images about the core's centre line. The supply pins are the whole ring:
+vdd is the outer ring's metal4 sides and metal5 top and bottom, vss the inner ring's, so a
+chip's power grid of metal4 and metal5 straps lands on the ring anywhere along it. A few short
+supply shapes between the ring and its inside (the core's straps up to the top bands, the bias
+block's rails out to the sides) belong to the pins too. Nothing of the macro is left open to a
+chip's router inside the ring, on any layer, the window of the cover over the detector
+included. `cells/kasadcdriver.v` is the Verilog view, a module with the same pins and nothing
+inside, vdd and vss as inout.
 
 ![kasadcdriver layout](plots/kasadcdriver_layout.png)
 

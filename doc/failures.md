@@ -165,6 +165,23 @@ over the detector (d2769b7), which leaves 14.0 fF from sense to vss in the macro
 obstructs metal5 there, because the ring's metal5 spans the whole cell and `lef write -hide`
 obstructs each layer over its whole extent.
 
+## A LEF that no chip power grid could land on
+
+In the review of the drawn macro (R23 in `doc/design_review.rst`), OpenROAD's `pdngen`, given
+the macro's LEF and a macro grid of metal4 and metal5 straps, stopped with "PDN-0006 vdd on met4 is blocked by obstructions on met5". The LEF that `lef write
+-hide` wrote from the GDS of 5e63408 had vdd as a 154 um piece of the ring's left metal4 side
+and vss as a 2 um metal3 stub, because Magic writes a pin as the shapes joined to its label on
+the label's own layer, and it obstructed every layer over the whole cell, the ring included.
+Magic writes DIRECTION and USE from `port NAME class` and `port NAME use`, which `layout/lef.tcl`
+sets, but no way was found to make it write the whole ring as the supply pins and one
+obstruction per layer over the ring's inside: `lef write -hide 7.6`, which should keep the
+edge band in detail, wrote the supply pins as 0.075 um slivers along the cell's edges (tried in
+a scratch folder on the GDS of 5e63408). The layout script now keeps an abstract of what it
+draws between the ring's inside and the cell's edge (every supply shape with its net, each
+signal pin's direction and use, the inside and the detector window), and `layout/lef.tcl`
+replaces Magic's supply pins and obstructions with the ring and one rectangle per layer over
+the inside. signoff's LEF check judges the result against the layout.
+
 ## Outputs 8 % apart in their capacitance to vss
 
 The core's extraction at 4857256 (`signoff run signoff/fda_core.toml --only pex,lvs`) gave
