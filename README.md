@@ -31,14 +31,19 @@ integrator alone, near the differential loop.
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| inp, inn | input | differential input, 0.9 V common mode |
-| outp, outn | output | differential output, 0.9 V common mode, 2 pF per side |
-| vocm | input | output common-mode reference, 0.9 V |
-| ibias | input | 10 uA bias current into the macro |
-| pd | input | power-down, high active, 1.8 V CMOS |
-| vdd, vss | supply | 1.71 V to 1.89 V |
+| pin | direction | side, metal | function |
+|---|---|---|---|
+| inp, inn | input | left, metal3 | differential input, 0.9 V common mode |
+| outp, outn | output | right, metal3 | differential output, 0.9 V common mode, 2 pF per side |
+| vocm | input | bottom, metal2 | output common-mode reference, 0.9 V |
+| ibias | input | bottom, metal2 | 10 uA bias current into the macro |
+| pd | input | bottom, metal2 | power-down, high active, 1.8 V CMOS |
+| vdd | power | outer ring, metal4 sides and metal5 top and bottom | 1.71 V to 1.89 V |
+| vss | ground | inner ring, metal4 sides and metal5 top and bottom | |
+
+Every signal pin is 1 um wide, centred on a routing track of the kit's standard-cell
+technology LEF, and runs 7.6 um in from the edge to the inside of the ring. The supply pins
+are the whole ring, so a chip's power grid lands on it anywhere along its four sides.
 
 ## Results
 
@@ -114,18 +119,22 @@ The plot is drawn from `build/gds/kasadcdriver.gds` by `make layout-png`
 (`doc/plots/layout.py`), each layer in its own colour, metal5 as outlines so that the core
 shows through the cover.
 
-**Top cell.** A supply ring runs round the cell, vdd outside and vss inside, each 3 um wide,
-the sides on metal4 and the top and bottom on metal5. The vss ring's metal5 covers the whole
-inside as a shield, so that no route of the microcontroller passes over the Miller plates or
-the error amplifier's lag node, and is left open over the detector, whose top plates are sense
-(the cover put 107 fF on sense there, against about 85 fF of room below the shelf limit). The
-LEF obstructs metal5 over the whole cell all the same. `bias_pd` sits at the bottom, centred
-under the core's bias pins, and a channel of one metal2 track per line joins them. The core
-sits above. aop joins outp and aon joins outn by two straps on metal3 at the core's right edge,
-mirror images of each other about the core's centre line. Every pin lies on the cell's edge,
-1 um wide or more on one metal: inp and inn on the left (metal2), outp and outn on the right
-(metal2), vocm, ibias and pd at the bottom (metal3), and vdd (metal4) and vss (metal3) on the
-left.
+**Top cell.** A supply ring runs round the cell, vdd outside and vss inside, each 3 um wide
+with a 1.6 um gap, the sides on metal4 and the top and bottom on metal5, joined by via4 at the
+corners. The ring is the macro's power: the LEF gives each ring's four sides as its supply pin
+(USE POWER and USE GROUND). A metal5 cover of vss lies over the inside as a shield, so that no
+route of the microcontroller passes over the Miller plates or the error amplifier's lag node.
+It is drawn 1.6 um clear of the vss ring's bands, so that the vss pin stays on the ring, and is
+tied to vss through via4 on the core's vss strap. It is left open over the detector, whose top
+plates are sense (the cover put 107 fF on sense there, against about 85 fF of room below the
+shelf limit). The LEF obstructs every layer, metal5 included, with one rectangle over the
+inside of the ring, window included. `bias_pd` sits at the bottom, centred under the core's
+bias pins, and a channel of one metal2 track per line joins them. The core sits above, raised
+until its centre line lies halfway between two metal3 tracks, so that the pins of each pair can
+be mirror images on tracks. aop joins outp and aon joins outn by two straps on metal3 at the
+core's right edge, mirror images of each other about the core's centre line. The signal pins
+leave on the layer whose preferred direction leaves their edge (metal3 on the left and right,
+metal2 at the bottom), each centred on a routing track.
 
 **Core.** The signal path runs left to right along the bottom row: stage 1, stage 2 and the
 feedback array, all turned upside down so that the p side lies below the centre line. The
@@ -195,6 +204,7 @@ is a deliberate test bug.
 | `tests/faults/detector_mim_reversed.patch` | one detector MIM turned over in the layout script | `signoff/fda_core.toml` | `lvs` |
 | `tests/faults/output_drivers_narrow.patch` | the output drivers at a tenth of their width, in the schematic and the layout script | `signoff/kasadcdriver.toml` | `spec:thd` |
 | `tests/faults/bias_links_crossed.patch` | the vbn and vcn links between `bias_pd` and `fda_core` crossed in the top cell | `signoff/kasadcdriver_top.toml` | `lvs` |
+| `tests/faults/ring_nets_swapped.patch` | the supply ring's two nets swapped where the top cell records them for the LEF | `signoff/kasadcdriver_top.toml` | `lef` |
 
 ## Tools
 
@@ -204,12 +214,18 @@ everything that failed is listed in `signoff/pending`. The benches also need ngs
 layout needs Magic, the model needs OpenVAF, the integration check needs Yosys and OpenROAD,
 all need the SKY130 PDK under `$PDK_ROOT` (sky130A), and the measurements need Python 3 with
 the packages in `requirements.txt`. The pins there are the newest releases that install on
-the machine's Python 3.11 (scipy 1.18 needs Python 3.12). The layout plots use the klayout
-module of `$PYTHON_EXE`. CI installs `make` and `patch` from Debian (signoff applies each
-planted fault with `patch`) and the Python packages with pip.
+the machine's Python 3.11 (scipy 1.18 needs Python 3.12), and they install on Debian's Python
+3.13 too. The layout plots use the klayout module of `$PYTHON_EXE`.
+
+Run `make` first. It builds the project's own Python environment at `.venv` from
+`requirements.txt` (`python3 -m venv`, then pip inside it), before any signoff call, so it
+works where the system Python refuses pip. The configurations call that interpreter by its
+path (`.venv/bin/python -m measure.settling wake`), so a direct `signoff run` or `signoff sim`
+from a shell works once `make` has run. CI installs `make`, `patch` (signoff applies each
+planted fault with `patch`) and `python3-venv` from Debian, and nothing with pip.
 
 ```
-make              # the main job: GDS, LEF, the OpenROAD read, the model, then func, dc and step at typical
+make              # the main job: the Python environment, GDS, LEF, the integration run, the model, then func, dc and step at typical
 make gds          # the drawn cells, build/gds/{fda_core,bias_pd,kasadcdriver}.gds
 make lef          # the macro's LEF, build/lef/kasadcdriver.lef
 make integration  # the macro in a digital flow: Yosys and OpenROAD read the views and place it
