@@ -50,18 +50,21 @@ lef: gds
 	cd build/lef && $(MAGIC) ../../layout/lef.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s build/lef/kasadcdriver.lef || { tail -20 build/lef/magic.log; exit 1; }
 
-# The macro in a digital flow: Yosys takes the Verilog view as a blackbox inside a
-# wrapper, and OpenROAD links that netlist to the LEF and places the macro.
+# The macro in the microcontroller's flow: Yosys takes the Verilog view as a blackbox inside
+# a wrapper, and OpenROAD places the macro among standard-cell rows, lands a met4/met5 power
+# grid on its ring and routes the signal nets to die pins. The script prints one "check"
+# line per figure and exits non-zero on any failed check.
 integration: lef
 	rm -rf build/integration
 	mkdir -p build/integration
 	yosys -q -l build/integration/yosys.log -p "read_verilog cells/kasadcdriver.v; \
 		read_verilog tests/cases/kasadcdriver_wrapper.v; hierarchy -check -top kasadcdriver_wrapper; \
 		write_verilog -noattr build/integration/kasadcdriver_wrapper.v"
-	openroad -exit -no_init layout/openroad_read.tcl > build/integration/openroad.log 2>&1 \
+	openroad -exit -no_init layout/integration.tcl > build/integration/openroad.log 2>&1 \
 		|| { cat build/integration/openroad.log; exit 1; }
 	! grep -E "^\[ERROR" build/integration/openroad.log
-	grep -E "^\[WARNING|^pin |^macro " build/integration/openroad.log
+	grep -qx "integration passed" build/integration/openroad.log || { cat build/integration/openroad.log; exit 1; }
+	grep -E "^\[WARNING|^check " build/integration/openroad.log
 
 # Magic's antenna check on the whole macro, which signoff does not run
 antenna: gds
