@@ -1526,20 +1526,21 @@ proc draw_kasadcdriver {} {
         via metal4 metal5 $x $y
     }
 
-    # core supplies up to the ring's top bands, vdd under the vss band
-    foreach net {vss vdd} {
-        lassign $core_pin($net) x1 y1 x2 y2 layer
-        set x1 [expr {$x1 + $dx}]
-        set x2 [expr {$x2 + $dx}]
-        set top [expr {$core_y + $core_height}]
-        if {$net eq "vss"} {
-            set end [expr {$height - $ring_width - $ring_gap - $ring_width / 2.0}]
-        } else {
-            set end [expr {$height - $ring_width / 2.0}]
-        }
-        band_rect $net metal4 $x1 [expr {$top - 1.0}] $x2 [expr {$end + 0.8}]
-        via4_row $x1 $x2 $end $net
+    # Core supplies: vss by two metal4 bars into the vss ring's left side, vdd
+    # up under the vss band to the vdd band. The vss band is left without
+    # metal4 of its own net beneath it, where a chip's vss straps come down
+    # onto it: a vss strap of the core there cost pdngen a via.
+    lassign $core_pin(vss) x1 y1 x2 y2
+    set side [expr {$ring_width + $ring_gap + $ring_width / 2.0}]
+    foreach y [list [expr {$y1 + $dy + 3.0}] [expr {$y2 + $dy - 3.0}]] {
+        band_rect vss metal4 [expr {$side - 1.0}] [expr {$y - 1.0}] [expr {$x2 + $dx}] [expr {$y + 1.0}]
     }
+    lassign $core_pin(vdd) x1 y1 x2 y2
+    set x1 [expr {$x1 + $dx}]
+    set x2 [expr {$x2 + $dx}]
+    set end [expr {$height - $ring_width / 2.0}]
+    band_rect vdd metal4 $x1 [expr {$y2 + $dy - 1.0}] $x2 [expr {$end + 0.8}]
+    via4_row $x1 $x2 $end vdd
 
     # bias block supplies out to the ring's metal4 sides
     foreach net {vdd vss} {
