@@ -187,11 +187,47 @@ tt. The fitting, THD and bandwidth code is in `measure/` and uses numpy and scip
 model leaves out.
 
 The macro has no logic, because pd is decoded by two transistor inverters in `bias_pd`, so
-there is no RTL, logic testbench or logic fault. The only digital flow it meets is the
-microcontroller's, which `make integration` stands for: Yosys reads `cells/kasadcdriver.v` as
-a blackbox inside a small wrapper (`tests/cases/kasadcdriver_wrapper.v`), and OpenROAD
-(`layout/openroad_read.tcl`) reads the kit's technology LEF and the macro's LEF, links the
-netlist, makes a floorplan and places the macro, and fails on any error.
+there is no RTL, logic testbench or logic fault.
+
+## Integration
+
+The only digital flow the macro meets is the microcontroller's, which `make integration`
+stands for in small. Yosys reads `cells/kasadcdriver.v` as a blackbox inside a small wrapper
+(`tests/cases/kasadcdriver_wrapper.v`), and one OpenROAD script, `layout/integration.tcl`,
+takes the netlist through the steps a chip's flow would:
+
+1. It reads the kit's technology LEF and the macro's LEF, links the netlist, and checks that
+   vdd and vss are USE POWER and USE GROUND.
+2. It makes a die with the kit's standard-cell rows (site unithd), places the macro unrotated at
+   a point on the met4 track grid and the row grid, and cuts the rows for 10 um round it.
+3. It builds a power grid: met1 rails on the rows, met4 and met5 straps 1.6 um wide at a 40 um
+   pitch, the met5 straps as the die's supply pins, and a macro grid with no halo that joins
+   met4 and met5 to the ring. The macro's vdd and vss join the chip's vccd1 and vssd1 by name.
+4. It counts the chip's vias that land on each supply pin, and runs `check_power_grid` on each
+   net.
+5. It places die pins for the seven signal nets (met3 and met2), routes them globally and in
+   detail, and runs the antenna check.
+
+It prints one `check` line per figure and fails on any OpenROAD error, any DRC violation the
+detailed router leaves, any antenna violation, any macro pin left unconnected (a signal pin
+must have a routed wire on both the macro's pin and the die's, a supply pin landed vias and a
+clean `check_power_grid`), and any signal pin off its routing track. On the commit of the CI
+run that the results name it gave:
+
+| check | result |
+|---|---|
+| tracks | 7 of 7 signal pins on the track grid |
+| vdd | 18 vias land on the outer ring, on all four sides |
+| vss | 10 vias land on the inner ring, on its metal5 bands |
+| power grid | `check_power_grid` finds every shape of both nets connected |
+| routing | 0 DRC violations after detailed routing |
+| antennas | 0 antenna violations |
+| open pins | 0 of 9 macro pins unconnected |
+
+The chip's met5 straps stop at the macro's metal5 obstruction, 7.6 um in, so they land on the
+vdd ring's metal4 sides but not on the vss ring's, which lie behind the vdd side. vss takes
+the chip's met4 straps that pass under the vdd band and end on the vss band, and its sides are
+joined to the bands at the ring's corners.
 
 ## Planted faults
 
@@ -228,7 +264,7 @@ planted fault with `patch`) and `python3-venv` from Debian, and nothing with pip
 make              # the main job: the Python environment, GDS, LEF, the integration run, the model, then func, dc and step at typical
 make gds          # the drawn cells, build/gds/{fda_core,bias_pd,kasadcdriver}.gds
 make lef          # the macro's LEF, build/lef/kasadcdriver.lef
-make integration  # the macro in a digital flow: Yosys and OpenROAD read the views and place it
+make integration  # the macro in a chip's flow in small: placed among rows, powered by a met4/met5 grid, signal nets routed
 make antenna      # Magic's antenna check on the whole macro
 make model        # the Verilog-A model, build/model/kasadcdriver.osdi
 make test         # CI: measurement tests, the views, the antenna check, the model, signoff run on every configuration, the cover check, open items
@@ -260,13 +296,13 @@ Some checks are left out or taken differently, and each is written down here:
   other capacitors hang on nodes of their own. The detector shelf is also run on the whole
   macro (`det_shelf_macro`), and the step settling too; the loops cannot be broken there,
   because the macro joins aop to outp and aon to outn.
-- `make integration` lists OpenROAD's warnings, and fails on any error. In the run that the
-  results name it gave five: `ODB-0220` (the kit's LEF has a NOWIREEXTENSIONATPIN statement,
-  obsolete since LEF 5.6), `ORD-2011` (the macro has no Liberty cell, as an analog macro
-  without timing arcs), `IFP-0028` (the floorplan's core corner snapped to the site grid) and
-  `MPL-0002` twice (the macro placer could align only 2 of 5 and 2 of 4 pins of the instance
-  to the routing track grid; the pins sit where the analog layout puts them, not on the
-  digital grid).
+- `make integration` lists OpenROAD's warnings, and fails on any error or failed check. In
+  the run that the results name it gave these: `ODB-0220` (Magic's LEF has a
+  NOWIREEXTENSIONATPIN statement, obsolete since LEF 5.6 and ignored), `ORD-2011` (the macro
+  has no Liberty cell, as an analog macro without timing arcs), `GRT-0300` (with no timing data
+  the global router takes no net as critical) and `DRT-0349` ten times (the kit's technology
+  LEF has LEF58_ENCLOSURE rules without a cut class, which the detailed router skips). The
+  router's DRC count covers the signal routing, not a full DRC of the chip's power grid.
 - `inl_mv` is taken as printed (`as_printed`), because at typical the deviation from the
   best-fit line is a few uV, which signoff would otherwise read as a figure missing its unit's
   prefix. Such a small figure is real, because the resistors have no voltage coefficient in the
@@ -292,7 +328,7 @@ These runs are kept outside CI, and their results are recorded in `doc/`:
 | path | contents |
 |---|---|
 | `cells/` | one hand-written subcircuit per block, plus `fda_core` (the drawn core), the top level and its Verilog view |
-| `layout/` | the Magic script that draws the whole macro, and the scripts for its LEF, its antenna check and the OpenROAD read |
+| `layout/` | the Magic script that draws the whole macro, and the scripts for its LEF, its antenna check and the integration run in OpenROAD |
 | `benches/` | ngspice testbenches, one per bench of the configurations, the model bench and its decks, the one-off runs, and `cover.spice` with its generator |
 | `model/` | the Verilog-A model |
 | `measure/` | Python measurements that the benches call (best-fit linearity, settling time, THD, bandwidth, the model's fits) |
