@@ -13,4 +13,15 @@ Xs2 o1p o1n aop aon vbp pd pdb vdd vss cs_stage2
 Xdet outp outn sense vss cm_detector
 Xcm sense vocm cmc vbn pdb vdd vss cm_erramp
 
+* vbp bypass
+* aop and aon couple 7.6 fF each into vbp through the wiring; against vbp's own impedance that
+* moves every PMOS current with the output common mode and costs the common-mode loop phase.
+* 900 um^2 of inverted PMOS to vdd holds vbp, in four rows drawn as mirror images about the
+* core's centre line. vbp alone is bypassed, since each bias line's capacitor adds its own step
+* to the wake-up.
+XCBP1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=4 nf=8 ad=16.24 as=16.24 pd=114.58 ps=114.58
+XCBP2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=4 nf=8 ad=16.24 as=16.24 pd=114.58 ps=114.58
+XCBP3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=4 nf=8 ad=16.24 as=16.24 pd=114.58 ps=114.58
+XCBP4 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=4 nf=8 ad=16.24 as=16.24 pd=114.58 ps=114.58
+
 .ends fda_core

@@ -82,6 +82,26 @@ proc stripe_cut {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# A PMOS capacitor, gate on one plate and sources, drains and well on vdd:
+# l = 4 um fingers placed as the generator's cell at (x, y). The diffusion
+# runs from y + 0.5 to y + 0.5 + w, the sources and drains sit at
+# x + 0.325 + 4.29 k, and the gate contacts along each edge are joined by a
+# metal1 bar from x1 to x2, the sources and drains by a metal2 bar at mid
+# height from x3 to x4, so that the caller only extends them. Returns the
+# bar's height.
+proc pmos_cap {name x y w nf x1 x2 x3 x4} {
+    device_at $name sky130_fd_pr__pfet_01v8 $x $y {} w $w l 4 nf $nf guard 0 topc 1 botc 1
+    foreach bar [list 0.065 [expr {$w + 0.705}]] {
+        rect metal1 $x1 [expr {$y + $bar}] $x2 [expr {$y + $bar + 0.23}]
+    }
+    set mid [expr {$y + 0.5 + $w / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        stripe_cut [expr {$x + 0.325 + 4.29 * $k}] $mid
+    }
+    rect metal2 $x3 [expr {$mid - 0.2}] $x4 [expr {$mid + 0.2}]
+    return $mid
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -733,22 +753,49 @@ proc draw_cm_erramp {} {
     rect metal4 1.0 54.4 54.555 55.35
     rect metal4 53.855 49.05 54.555 55.35
 
-    # Mirror degeneration and lag resistors, one body each, left to right:
-    # RLAG2 RLAG1 RM1B RM1A RM2A RM2B
-    erramp_device XRES sky130_fd_pr__res_high_po_1p41 53.5 4.0 l 42.3 nx 6 guard 0
-    rect metal1 53.55 4.03 56.75 6.135
-    rect metal1 57.33 4.03 60.53 6.135
-    rect metal1 61.11 4.03 64.31 6.135
+    # Mirror degeneration and lag resistors, half-length units in one body,
+    # left to right: RLAG2 RLAG1 RM1B RM1A RM2A RM2B. Each pair in series is
+    # joined at the bottom, so both its ends lie at the top.
+    erramp_device XRES sky130_fd_pr__res_high_po_1p41 53.5 25.15 l 21.15 nx 6 guard 0
+    rect metal1 53.55 25.18 56.75 27.285
+    rect metal1 57.33 25.18 60.53 27.285
+    rect metal1 61.11 25.18 64.31 27.285
     rect metal1 59.22 48.325 62.42 50.43
     rect metal1 59.5 50.43 62.1 54.0
 
     # lag node
     via metal1 metal4 54.205 49.4
 
-    # mirror row: dummy, A, B, B, A, dummy
+    # PMOS lag capacitors under the MIM block, 2 columns by 4 rows in one
+    # well: gates on a metal1 trunk up the middle and across to the lag node,
+    # sources and drains on metal2 out to a trunk at each side and up to the
+    # vdd rail, and a well tap row between each pair of rows
+    rect nwell 0.7 3.0 49.5 49.8
+    set index 1
+    foreach y {3.6 15.6 27.6 39.6} {
+        pmos_cap XCLM$index 1.0 $y 8 5 1.49 25.4 0.3 22.905
+        incr index
+        pmos_cap XCLM$index 26.1 $y 8 5 24.8 47.71 26.295 50.1
+        incr index
+    }
+    rect metal1 24.8 3.665 25.4 51.2
+    rect metal1 24.8 50.8 54.455 51.2
+    rect metal1 53.955 49.15 54.455 51.2
+    foreach y {14.1 26.1 38.1} {
+        foreach {x1 x2 xv} {1.0 24.3 0.55 25.9 49.2 49.85} {
+            erramp_tap nsub $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+            rect metal1 [expr {min($x1, $xv - 0.25)}] [expr {$y - 0.4}] [expr {max($x2, $xv + 0.25)}] [expr {$y + 0.4}]
+            via metal1 metal2 $xv $y
+        }
+    }
+    rect metal2 0.3 7.5 0.8 56.0
+    rect metal2 49.6 7.5 50.1 56.0
+
+    # mirror row: dummy, A, B, B, A, dummy; 5 um each, grown downwards so the
+    # gate contacts and the cuts on the sources and drains stay where they were
     set devices {XMD1 66.0 XMM1A 67.5 XMM2A 69.0 XMM2B 70.5 XMM1B 72.0 XMD2 73.5}
     foreach {name x} $devices {
-        erramp_device $name sky130_fd_pr__pfet_01v8 $x 48.0 w 2.5 l 0.2 nf 1 guard 0 topc 1 botc 0
+        erramp_device $name sky130_fd_pr__pfet_01v8 $x 45.5 w 5 l 0.2 nf 1 guard 0 topc 1 botc 0
     }
     foreach x {66.0 73.5} {
         rect metal1 [expr {$x + 0.21}] 50.6 [expr {$x + 0.93}] 54.0
@@ -756,7 +803,7 @@ proc draw_cm_erramp {} {
     rect metal1 67.925 51.015 72.715 51.245
     rect metal1 69.7 50.81 70.94 51.85
     via metal1 metal3 70.32 51.6
-    rect nwell 65.2 47.2 75.3 56.0
+    rect nwell 65.2 44.7 75.3 56.0
     erramp_tap nsub 66.0 54.6 74.5 55.4
 
     # mirror sources and drains
@@ -820,18 +867,19 @@ proc draw_cm_erramp {} {
     rect metal2 77.24 33.1 89.0 33.5
     pin vref metal2 88.0 33.0 89.0 33.6
 
-    # tail source below the pair, on a substrate tap strip
-    erramp_device XMET sky130_fd_pr__nfet_01v8 78.37 23.0 w 5 l 1 nf 1 guard 0 topc 0 botc 1
+    # tail source below the pair, on a substrate tap strip; 10 um, grown
+    # downwards from the drain that meets the pair
+    erramp_device XMET sky130_fd_pr__nfet_01v8 78.37 18.0 w 10 l 1 nf 1 guard 0 topc 0 botc 1
     rect metal1 78.4 28.44 78.63 29.13
     erramp_tap psub 81.3 0.6 81.9 28.5
     rect metal1 81.2 0 82.0 28.5
     stripe_cut 79.805 24.0
     stripe_cut 81.6 24.0
     rect metal2 79.675 23.8 81.73 24.2
-    rect metal1 78.68 22.0 79.64 23.28
-    stripe_cut 79.16 22.3
-    rect metal2 79.03 22.1 89.0 22.5
-    pin vbn metal2 88.0 21.8 89.0 22.8
+    rect metal1 78.68 17.0 79.64 18.28
+    stripe_cut 79.16 17.3
+    rect metal2 79.03 17.1 89.0 17.5
+    pin vbn metal2 88.0 16.8 89.0 17.8
 }
 
 # bias_pd: bias mirrors, power-down switches and the pd inverters
@@ -1250,9 +1298,9 @@ proc draw_fda_core {} {
     via metal2 metal3 99.5 86.0
     vwire metal3 99.5 86.0 0 0.4
     pin vocm metal3 99.0 0 100.0 1.0
-    hwire metal2 92.0 101.3 113.7 0.5
-    via metal2 metal3 101.0 113.7
-    vwire metal3 101.0 113.7 4.2 0.4
+    hwire metal2 92.0 101.3 118.7 0.5
+    via metal2 metal3 101.0 118.7
+    vwire metal3 101.0 118.7 4.2 0.4
     hwire metal2 92.0 102.8 88.22 0.5
     via metal2 metal3 102.5 88.22
     vwire metal3 102.5 88.22 0 0.4
@@ -1266,6 +1314,34 @@ proc draw_fda_core {} {
         via metal2 metal3 $x $y
         vwire metal3 $x $y 0 0.4
     }
+
+    # vbp bypass: four rows of PMOS capacitors, two under the feedback array
+    # and their mirror images above it, so that aop and aon, sp and sn see the
+    # same. Each pair lies in one well, either side of its output line and
+    # clear of it, with a tap row under that line. Gates are joined on the
+    # left, the lower pair out to vbp's line beside stage 2 and the upper pair
+    # up a metal3 line at the right; sources, drains and taps go to the vdd
+    # strap.
+    rect nwell 127.9 8.7 166.0 30.2
+    rect nwell 127.9 54.8 166.0 76.3
+    set index 1
+    foreach y {9.4 21.6 55.4 67.6} {
+        set mid [pmos_cap XCBP$index 128.5 $y 7 8 127.7 165.25 128.695 168.63]
+        via metal2 metal4 168.33 $mid
+        incr index
+    }
+    foreach y {19.0 66.0} {
+        erramp_tap nsub 128.5 [expr {$y - 0.4}] 165.5 [expr {$y + 0.4}]
+        rect metal1 128.5 [expr {$y - 0.4}] 168.63 [expr {$y + 0.4}]
+        via metal1 metal4 168.33 $y
+    }
+    rect metal1 127.7 9.465 128.1 29.535
+    rect metal1 127.7 55.465 128.1 75.535
+    via metal1 metal3 165.0 17.22
+    via metal1 metal3 165.0 67.78
+    vwire metal3 165.0 17.22 67.78 0.4
+    hwire metal1 122.7 128.1 15.0 0.4
+    via metal1 metal3 123.0 15.0
 
     # stage 1 bias pads straight down to the bottom edge
     foreach {name x} {pd 9.615 vbn 12.34 vbp 28.7 vcp 38.85} {
