@@ -82,21 +82,20 @@ proc stripe_cut {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# A PMOS capacitor, gate on one plate and sources, drains and well on vdd:
-# l = 4 um fingers placed as the generator's cell at (x, y). The diffusion
-# runs from y + 0.5 to y + 0.5 + w, the sources and drains sit at
-# x + 0.325 + 4.29 k, and the gate contacts along each edge are joined by a
-# metal1 bar from x1 to x2, the sources and drains by a metal2 bar at mid
-# height from x3 to x4, so that the caller only extends them. Returns the
-# bar's height.
-proc pmos_cap {name x y w nf x1 x2 x3 x4} {
-    device_at $name sky130_fd_pr__pfet_01v8 $x $y {} w $w l 4 nf $nf guard 0 topc 1 botc 1
+# A PMOS capacitor, gate on one plate and sources, drains and well on vdd,
+# placed as the generator's cell at (x, y). The diffusion runs from y + 0.5
+# to y + 0.5 + w and the sources and drains sit at x + 0.325 + (l + 0.29) k.
+# The gate contacts along each edge are joined by a metal1 bar from x1 to x2,
+# the sources and drains by a metal2 bar at mid height from x3 to x4, so that
+# the caller only extends them. Returns the bar's height.
+proc pmos_cap {name x y w l nf x1 x2 x3 x4} {
+    device_at $name sky130_fd_pr__pfet_01v8 $x $y {} w $w l $l nf $nf guard 0 topc 1 botc 1
     foreach bar [list 0.065 [expr {$w + 0.705}]] {
         rect metal1 $x1 [expr {$y + $bar}] $x2 [expr {$y + $bar + 0.23}]
     }
     set mid [expr {$y + 0.5 + $w / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
-        stripe_cut [expr {$x + 0.325 + 4.29 * $k}] $mid
+        stripe_cut [expr {$x + 0.325 + ($l + 0.29) * $k}] $mid
     }
     rect metal2 $x3 [expr {$mid - 0.2}] $x4 [expr {$mid + 0.2}]
     return $mid
@@ -773,9 +772,9 @@ proc draw_cm_erramp {} {
     rect nwell 0.7 3.0 49.5 49.8
     set index 1
     foreach y {3.6 15.6 27.6 39.6} {
-        pmos_cap XCLM$index 1.0 $y 8 5 1.49 25.4 0.3 22.905
+        pmos_cap XCLM$index 1.0 $y 8 10 2 1.49 25.4 0.3 22.035
         incr index
-        pmos_cap XCLM$index 26.1 $y 8 5 24.8 47.71 26.295 50.1
+        pmos_cap XCLM$index 26.1 $y 8 10 2 24.8 46.84 26.295 50.1
         incr index
     }
     rect metal1 24.8 3.665 25.4 51.2
@@ -1326,7 +1325,7 @@ proc draw_fda_core {} {
     rect nwell 127.9 54.8 166.0 76.3
     set index 1
     foreach y {9.4 21.6 55.4 67.6} {
-        set mid [pmos_cap XCBP$index 128.5 $y 7 8 127.7 165.25 128.695 168.63]
+        set mid [pmos_cap XCBP$index 128.5 $y 7 8 4 127.7 165.25 128.695 168.63]
         via metal2 metal4 168.33 $mid
         incr index
     }
