@@ -57,12 +57,23 @@ the cause; no run has separated it from the wiring.
 ## Pairs that must match
 
 The capacitance to vss of the two outputs and of the two summing nodes, each pair within 5 %
-of each other, from the extractions that `signoff run signoff/fda_core.toml` and `signoff run
-signoff/kasadcdriver_top.toml` make (the CI run of 281ff15; `benches/cover_caps.py` reads the
-same two netlists). In the macro the output figures hold aop's and aon's wiring too, joined to
-outp and outn by the top cell's straps.
+of each other, from the extractions that `signoff run signoff/fda_core.toml --only pex` and
+`signoff run signoff/kasadcdriver_top.toml --only pex` make (`make cover` runs both;
+`benches/cover_caps.py` reads the same two netlists). In the macro the output figures hold
+aop's and aon's wiring too, joined to outp and outn by the top cell's straps. Three states:
+the CI run of 281ff15; dbfb514, with the ring drawn as the macro's supply pins and the signal
+pins moved onto their tracks, the core unchanged (`make cover`); and f6b5408, with vbp's
+bypass and the lag capacitors in the core (`make cover`).
 
-| Pair | Core | Apart | Macro | Apart |
-|---|---|---|---|---|
-| outp, outn | 26.55 fF, 26.36 fF | 0.7 % | 69.14 fF, 70.89 fF | 2.5 % |
-| sp, sn | 22.67 fF, 23.40 fF | 3.2 % | 28.67 fF, 29.54 fF | 3.0 % |
+| Pair | Commit | Core | Apart | Macro | Apart |
+|---|---|---|---|---|---|
+| outp, outn | 281ff15 | 26.55 fF, 26.36 fF | 0.7 % | 69.14 fF, 70.89 fF | 2.5 % |
+| outp, outn | dbfb514 | 26.55 fF, 26.36 fF | 0.7 % | 69.23 fF, 71.10 fF | 2.7 % |
+| outp, outn | f6b5408 | 26.55 fF, 26.27 fF | 1.1 % | 65.28 fF, 67.06 fF | 2.7 % |
+| sp, sn | 281ff15 | 22.67 fF, 23.40 fF | 3.2 % | 28.67 fF, 29.54 fF | 3.0 % |
+| sp, sn | dbfb514 | 22.67 fF, 23.40 fF | 3.2 % | 28.61 fF, 29.48 fF | 3.0 % |
+| sp, sn | f6b5408 | 21.13 fF, 21.86 fF | 3.5 % | 26.96 fF, 27.83 fF | 3.2 % |
+
+The outputs lost 4 fF each to vss in the macro at f6b5408 because aop and aon now run over the
+wells and taps of vbp's capacitors, which are vdd; the two rows above the feedback array are
+mirror images of the two below it so that both sides lose the same.

@@ -182,6 +182,53 @@ signal pin's direction and use, the inside and the detector window), and `layout
 replaces Magic's supply pins and obstructions with the ring and one rectangle per layer over
 the inside. signoff's LEF check judges the result against the layout.
 
+## A core vss strap under the ring's vss band
+
+The first ring drawn as supply pins took the core's vss up a metal4 strap that ended under the
+vss ring's top metal5 band. A chip's vss straps come down onto that band through via4 from
+metal5 and stack to metal4 beneath it, and `make integration` showed `pdngen` losing a via
+there to the core's own metal4 of the same net. The core's vss now joins the vss ring's left
+metal4 side by two metal4 bars, and no metal4 of the core lies under the vss band (6ef2376).
+
+## PMOS capacitors drawn at the wrong offsets
+
+The first PMOS capacitors (vbp's bypass and the lag node's) placed their metal1 gate bars at
+offsets read off a generator cell drawn in a scratch session, 0.595 um too high for the cells
+as `device_at` places them in the layout script, so each bar lay across the sources and drains.
+LVS of `signoff/fda_core.toml` reported the lag node with 76 PMOS sources and drains and the
+gates on nets of their own. The offsets are now read from the placed cells in the core's GDS
+(diffusion from y + 0.5, sources and drains at x + 0.325) and written into `pmos_cap`.
+
+## A vbp capacitor under aop alone
+
+The vbp bypass was first two rows of PMOS capacitors under the feedback array, on either side
+of aop. aop's wiring then ran over the capacitors' well and tap (vdd) where aon's ran over the
+substrate, and sp's channel beside their well: in the macro outp carried 65.30 fF to vss and
+outn 70.99 fF (8.4 % apart), and in the core sp 21.13 fF and sn 23.40 fF (`benches/cover_caps`
+read on the extractions of `make cover` before 5aa60c7). Two more rows, mirror images of the
+first about the core's centre line above the feedback array, give aon and sn the same
+surroundings: 65.28 fF and 67.06 fF, 2.7 % apart, and 21.13 fF and 21.86 fF (5aa60c7).
+
+## Capacitors in short fingers slowed the benches
+
+The PMOS capacitors were first drawn in l = 4 um fingers, which the extraction makes 72
+transistors, and the core grew from 103 to 175. The rows of `signoff run
+signoff/kasadcdriver.toml` took 629 s against 439 s in the CI run of 281ff15, with the model
+bench not run (at 5aa60c7, before `make model`). The same areas in l = 8 um (vbp) and
+l = 10 um (lag) fingers are 32 transistors, 135 in the core (f6b5408). The longer channels
+stay fast against the loops: by a hand estimate each finger's channel time constant is a few
+ns, against loop crossovers near 10 MHz.
+
+## The function run stopped at its last time point
+
+With the PMOS capacitors in the core, `func` at ff_hot stopped at its very last time point,
+10 us, with "Timestep too small ... trouble with node vpd#branch" (`signoff run
+signoff/kasadcdriver.toml` at f6b5408), so the row `function` had no value there. Every
+measurement had already been made (the last at 9.9 us), and rerun on a copy of the same deck
+the run went through when it ended at 10.001 us or 10.5 us, or with a 1 ns step, and gave the
+same figure, 0.0128 %. We take it to be ngspice's step control meeting the end point, not
+the circuit; the cause was not traced further. The bench now ends at 10.1 us.
+
 ## Outputs 8 % apart in their capacitance to vss
 
 The core's extraction at 4857256 (`signoff run signoff/fda_core.toml --only pex,lvs`) gave
