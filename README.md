@@ -25,9 +25,12 @@ The input drives the summing nodes through Rin = 10 kOhm, and Rf = 40 kOhm feeds
 back to the opposite summing node, so vod = outp - outn = 4 (inp - inn). The first stage is a
 folded cascode with an nfet_01v8_lvt input pair, and the second is a class-A NMOS
 common-source pair with PMOS loads and Miller compensation. The error amplifier drives a
-degenerated share of the first stage's PMOS top sources. A series resistor and capacitor from
-cmc to vdd flatten its gain above about 1.7 MHz, so the common-mode loop crosses on the Miller
-integrator alone, near the differential loop.
+degenerated share of the first stage's PMOS top sources. A series resistor (10 kOhm) and
+capacitor (four MIM plates with PMOS capacitors under them) from cmc to vdd flatten its gain
+above a zero near 1.7 MHz, so the common-mode loop crosses on the Miller integrator alone, near
+the differential loop. vbp, which sets every PMOS current of the core, is bypassed to vdd by
+PMOS capacitors inside the core, so that the outputs' coupling into it does not move those
+currents with the output common mode.
 
 ## Pins
 
@@ -106,9 +109,9 @@ generators. `make gds` runs it in an empty `build/gds/`, once for each cell it w
 with Magic's `lef write -hide`, and `cells/kasadcdriver.v` is the macro's Verilog view, a module
 with the same pins and nothing inside.
 
-The macro measures 212.2 um x 188.6 um (40,021 um2), of which the block outlines cover 40 % and
-the devices 24 %; the core measures 191 um x 136 um (25,976 um2), of which its blocks cover
-58 % and its devices 36 % (`python3 doc/fill.py build/gds/CELL.gds CELL`, which reads the
+The macro measures 212.2 um x 188.78 um (40,059 um2), of which the block outlines cover 40 %
+and the devices 26 %; the core measures 191 um x 136 um (25,976 um2), of which its blocks cover
+58 % and its devices 39 % (`python3 doc/fill.py build/gds/CELL.gds CELL`, which reads the
 generators' cells and the blocks from the GDS). The aim of 20,000 um2 for the whole macro was
 missed, because the capacitors and the matched arrays set the size; `doc/failures.md` says
 where the area goes.
@@ -142,9 +145,11 @@ feedback array sits beside stage 2, so its output ends reach the right edge dire
 and outn run to their pins and up to the detector as mirror images. The summing nodes sp and sn
 run in two channels, mirror images of each other, each between a vss shield and stage 2's vdd
 rail. The error amplifier lies above stage 1, so that cmc drops straight into it, and the
-detector beside it, so that sense is one short wire. In the core's extraction outp and outn
-carry 26.55 fF and 26.36 fF to vss, and sp and sn 22.67 fF and 23.40 fF; `doc/extracted.md`
-gives these pairs in the macro too.
+detector beside it, so that sense is one short wire. vbp's bypass capacitors lie in four rows
+beside stage 2, two under the feedback array and their mirror images above it, so that aop and
+aon, sp and sn pass the same wells and taps. In the core's extraction outp and outn carry
+26.55 fF and 26.27 fF to vss, and sp and sn 21.13 fF and 21.86 fF (`make cover` at f6b5408);
+`doc/extracted.md` gives these pairs in the macro too.
 
 | block | matching |
 |---|---|
@@ -152,7 +157,8 @@ gives these pairs in the macro too.
 | fc_stage1 | input pair as one diffusion, D D AA BBBB AA D D, in a p-tap ring with the tail, the n-well 3 um or more away; the sinks side by side in one diffusion, A B B A |
 | cs_stage2 | halves mirrored; the two Miller MIMs side by side, bottom plates on aop and aon |
 | cm_detector | R1 and R2 as nine 50 um strips each, interleaved D A B B A ... A B D; the two MIMs side by side, top plates on sense facing each other |
-| cm_erramp | input pair as one diffusion, D A B B A D; PMOS mirror D A B B A D, centred in its well; lag MIMs in a 2 x 2 block with their bottom plates on vdd |
+| cm_erramp | input pair as one diffusion, D A B B A D; PMOS mirror D A B B A D, centred in its well; lag MIMs in a 2 x 2 block with their bottom plates on vdd, and the lag node's PMOS capacitors under them in one well |
+| vbp bypass | four rows of PMOS capacitors, mirror images about the core's centre line, each pair in one well with a tap row under aop or aon |
 
 **bias_pd** is a strip under the core. Its NMOS devices stand on the vss rail along the bottom
 edge and its PMOS devices hang from the vdd rail along the top edge, both rails running the

@@ -211,7 +211,7 @@ supply pins and the obstructions from the abstract that the layout script keeps 
 
 | parameter | value |
 |---|---|
-| size | SIZE_FIGURE |
+| size | 212.2 um x 188.78 um (40,059 um2), from the LEF that `make lef` writes |
 | layers used | up to metal5: MIM capacitors on metal3, the supply ring on metal4 and metal5 |
 | supply ring | vdd outside, vss inside, 3 um wide with a 1.6 um gap, sides on metal4, top and bottom on metal5 |
 | obstructions | one rectangle per layer, n-well to metal5, over the inside of the vss ring (7.6 um in from each edge) |
