@@ -29,6 +29,9 @@ FLOOR_MARGIN_DB = 20
 STEP_AGREEMENT_DB = 0.5
 
 # ngspice reports these and still exits with 0
+# the transistor DC sweep in 5 mV steps from -0.6 V to 0.6 V, as four parts
+DC_PARTS = [("-0.6", "-0.305"), ("-0.3", "-0.005"), ("0", "0.295"), ("0.3", "0.6")]
+
 FAILURES = re.compile(r"^\s*Error|Timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
 
 
@@ -40,7 +43,8 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def simulate(template, folder, values, deck_name=None):
+def start(template, folder, values, deck_name=None):
+    """Writes the deck from its template and starts ngspice on it, one thread, in the background."""
     text = (TEMPLATES / template).read_text()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
@@ -51,11 +55,22 @@ def simulate(template, folder, values, deck_name=None):
     deck.write_text(text)
     log = folder / (deck.stem + ".log")
     with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    return template, log, process
+
+
+def finish(job):
+    """Waits for a run and fails on its exit status or on an error that ngspice only prints."""
+    template, log, process = job
+    status = process.wait()
     failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURES.search(line)]
-    if done.returncode != 0 or failures:
-        reason = failures[0] if failures else f"exit status {done.returncode}"
+    if status != 0 or failures:
+        reason = failures[0] if failures else f"exit status {status}"
         raise MeasureError(f"{template} failed ({reason}); see {log}")
+
+
+def simulate(template, folder, values, deck_name=None):
+    finish(start(template, folder, values, deck_name))
 
 
 def read_supply(path):
@@ -71,8 +86,17 @@ def transistor_values(env):
 
 
 def transistor_runs(env, folder):
-    for template in ["transistor_ac.sp", "transistor_dc.sp", "transistor_supply.sp"]:
-        simulate(template, folder, transistor_values(env))
+    # The three decks are independent, and the DC sweep, the longest by far, runs in parts
+    # (each from its own operating point); all run side by side.
+    values = transistor_values(env)
+    jobs = [start(template, folder, values) for template in ["transistor_ac.sp", "transistor_supply.sp"]]
+    parts = [folder / f"transistor_dc_{index}.txt" for index in range(len(DC_PARTS))]
+    for index, (low, high) in enumerate(DC_PARTS):
+        part = values | {"FROM": low, "TO": high, "OUTPUT": parts[index].name}
+        jobs.append(start("transistor_dc.sp", folder, part, f"transistor_dc_{index}.sp"))
+    for job in jobs:
+        finish(job)
+    (folder / "transistor_dc.txt").write_text("".join(part.read_text() for part in parts))
 
     common_p, common_n, bias_pin = read_operating_point(folder / "transistor_op.txt", 3)
     frequency, columns = read_columns(folder / "transistor_ac.txt", 9)
@@ -154,8 +178,13 @@ def measure():
     runs = transistor_runs(env, folder)
     found = parameters(runs)
     closed_gain = abs(runs["closed"][0])
-    model_runs(env, folder, found, closed_gain)
-    simulate("transistor_tran.sp", folder, transistor_values(env) | sine(closed_gain))
+    tran = start("transistor_tran.sp", folder, transistor_values(env) | sine(closed_gain))
+    try:
+        model_runs(env, folder, found, closed_gain)
+    except BaseException:
+        tran[2].kill()
+        raise
+    finish(tran)
 
     frequency, (model_closed,) = read_columns(folder / "model_ac.txt", 1)
     bw_model = bandwidth.minus_3db_hz(frequency, model_closed)

@@ -36,14 +36,14 @@ XCLAG1 lag vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XCLAG2 lag vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XCLAG3 lag vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XCLAG4 lag vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XCLM1 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCLM2 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCLM3 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCLM4 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCLM5 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCLM6 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCLM7 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCLM8 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCLM1 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCLM2 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCLM3 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCLM4 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCLM5 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCLM6 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCLM7 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCLM8 vdd lag vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * power-down
 XMPU out pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -19,9 +19,9 @@ Xcm sense vocm cmc vbn pdb vdd vss cm_erramp
 * 900 um^2 of inverted PMOS to vdd holds vbp, in four rows drawn as mirror images about the
 * core's centre line. vbp alone is bypassed, since each bias line's capacitor adds its own step
 * to the wake-up.
-XCBP1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=8 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XCBP2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=8 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XCBP3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=8 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XCBP4 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=8 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XCBP1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=16 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XCBP2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=16 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XCBP3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=16 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XCBP4 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=16 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 .ends fda_core

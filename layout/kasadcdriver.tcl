@@ -772,9 +772,9 @@ proc draw_cm_erramp {} {
     rect nwell 0.7 3.0 49.5 49.8
     set index 1
     foreach y {3.6 15.6 27.6 39.6} {
-        pmos_cap XCLM$index 1.0 $y 8 10 2 1.49 25.4 0.3 22.035
+        pmos_cap XCLM$index 1.0 $y 8 20 1 1.49 25.4 0.3 21.745
         incr index
-        pmos_cap XCLM$index 26.1 $y 8 10 2 24.8 46.84 26.295 50.1
+        pmos_cap XCLM$index 26.1 $y 8 20 1 24.8 46.55 26.295 50.1
         incr index
     }
     rect metal1 24.8 3.665 25.4 51.2
@@ -1325,7 +1325,7 @@ proc draw_fda_core {} {
     rect nwell 127.9 54.8 166.0 76.3
     set index 1
     foreach y {9.4 21.6 55.4 67.6} {
-        set mid [pmos_cap XCBP$index 128.5 $y 7 8 4 127.7 165.25 128.695 168.63]
+        set mid [pmos_cap XCBP$index 128.5 $y 7 16 2 127.7 165.25 128.695 168.63]
         via metal2 metal4 168.33 $mid
         incr index
     }

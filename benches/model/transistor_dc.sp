@@ -26,11 +26,12 @@ cloadn outn 0 2p
 * The summing-node voltage is a few tens of uV, so the tolerances are tight.
 .options reltol=1e-6 vntol=1e-10 abstol=1e-14
 
-* The sweep runs well past the output limit, where the loop has let go.
+* The sweep runs well past the output limit, where the loop has let go. The bench runs it in
+* parts side by side, each from @FROM@ to @TO@, and joins their tables in order.
 .control
 set num_threads=1
 save outp outn xdut.xcore.sp xdut.xcore.sn
-dc vid -0.6 0.6 5m
-wrdata transistor_dc.txt v(outp)-v(outn) v(xdut.xcore.sp)-v(xdut.xcore.sn)
+dc vid @FROM@ @TO@ 5m
+wrdata @OUTPUT@ v(outp)-v(outn) v(xdut.xcore.sp)-v(xdut.xcore.sn)
 .endc
 .end

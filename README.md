@@ -248,6 +248,12 @@ is a deliberate test bug.
 | `tests/faults/bias_links_crossed.patch` | the vbn and vcn links between `bias_pd` and `fda_core` crossed in the top cell | `signoff/kasadcdriver_top.toml` | `lvs` |
 | `tests/faults/ring_nets_swapped.patch` | the supply ring's two nets swapped where the top cell records them for the LEF | `signoff/kasadcdriver_top.toml` | `lef` |
 
+The ring fault passes both of the project's own checks of the LEF: `make integration` powers
+and routes the macro with the swapped pins (the chip's grid lands vccd1 on whichever ring the
+LEF calls vdd), and `tests/test_lef_pins.py` checks the pins' kinds, layers and places but not
+which ring carries which net. Only signoff's `lef` check, which compares the LEF with the
+layout, catches it (RING_FAULT_RUN).
+
 ## Tools
 
 The project needs the `signoff` sign-off command, which judges every row against the locked

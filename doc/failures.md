@@ -214,10 +214,16 @@ surroundings: 65.28 fF and 67.06 fF, 2.7 % apart, and 21.13 fF and 21.86 fF (5aa
 The PMOS capacitors were first drawn in l = 4 um fingers, which the extraction makes 72
 transistors, and the core grew from 103 to 175. The rows of `signoff run
 signoff/kasadcdriver.toml` took 629 s against 439 s in the CI run of 281ff15, with the model
-bench not run (at 5aa60c7, before `make model`). The same areas in l = 8 um (vbp) and
-l = 10 um (lag) fingers are 32 transistors, 135 in the core (f6b5408). The longer channels
-stay fast against the loops: by a hand estimate each finger's channel time constant is a few
-ns, against loop crossovers near 10 MHz.
+bench not run (at 5aa60c7, before `make model`). In l = 8 um and l = 10 um fingers (32
+transistors, f6b5408) the whole fresh-clone CI run still took 12 min 55 s. A `dc` run at tt
+took 22.9 s on that netlist and 17.8 s with the capacitors' transistors deleted from a copy
+(17.6 s on the netlist of dbfb514), and the `dc` runs, 85 per CI run with the mismatch samples,
+take most of its time. The capacitors are now one finger of l = 20 um per lag device and two of
+l = 16 um per vbp row, the same areas in 16 transistors, 119 in the core; by a hand estimate
+each finger's channel resistance stays below a tenth of its capacitor's reactance at the
+loops' crossovers near 10 MHz. The model bench's transistor DC sweep, 90 s of its 110 s at
+each corner, now runs in four parts side by side with its AC and supply runs, and gives the
+same table to 1e-10 V.
 
 ## The function run stopped at its last time point
 
