@@ -219,9 +219,11 @@ transistors, f6b5408) the whole fresh-clone CI run still took 12 min 55 s. A `dc
 took 22.9 s on that netlist and 17.8 s with the capacitors' transistors deleted from a copy
 (17.6 s on the netlist of dbfb514), and the `dc` runs, 85 per CI run with the mismatch samples,
 take most of its time. The capacitors are now one finger of l = 20 um per lag device and two of
-l = 16 um per vbp row, the same areas in 16 transistors, 119 in the core; by a hand estimate
-each finger's channel resistance stays below a tenth of its capacitor's reactance at the
-loops' crossovers near 10 MHz. The model bench's transistor DC sweep, 90 s of its 110 s at
+l = 16 um per vbp row, the same areas in 16 transistors, 119 in the core. By a hand estimate
+each bank's channel resistance is about a quarter of its reactance at the loops' crossovers
+near 10 MHz, and `cm_loop` on the extracted macro moved by 0.05 deg or less at the four corners
+(`signoff sim signoff/kasadcdriver.toml cm_loop wake --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0` at ba611f3 against f6b5408). The model bench's transistor DC sweep, 90 s of its 110 s at
 each corner, now runs in four parts side by side with its AC and supply runs, and gives the
 same table to 1e-10 V.
 
