@@ -23,9 +23,10 @@ xdut inp inn outp outn vocm ibias pd vdd 0 kasadcdriver
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* The run ends 0.1 us after the last measurement: ending at 10 us exactly, ngspice stopped at
-* that last time point at ff_hot with a timestep too small (see doc/failures.md).
-.tran 2n 10.1u
+* Gear integration, as in supply.sp: trapezoidal ringing on pd's source current after its edge
+* stopped the run at its last time point at ff_hot (timestep too small, see doc/failures.md).
+.option method=gear
+.tran 2n 10u
 
 * settled error at the end of each level
 .meas tran d1 find par('v(outp)-v(outn)-4*(v(inp)-v(inn))') at=3.9u

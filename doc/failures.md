@@ -231,11 +231,15 @@ same table to 1e-10 V.
 
 With the PMOS capacitors in the core, `func` at ff_hot stopped at its very last time point,
 10 us, with "Timestep too small ... trouble with node vpd#branch" (`signoff run
-signoff/kasadcdriver.toml` at f6b5408), so the row `function` had no value there. Every
-measurement had already been made (the last at 9.9 us), and rerun on a copy of the same deck
-the run went through when it ended at 10.001 us or 10.5 us, or with a 1 ns step, and gave the
-same figure, 0.0128 %. We take it to be ngspice's step control meeting the end point, not
-the circuit; the cause was not traced further. The bench now ends at 10.1 us.
+signoff/kasadcdriver.toml` at f6b5408), so the row `function` had no value there. Ending the run
+at 10.1 us moved the failure to 10.1 us on the next netlist (the CI run of 4043397). The node it
+names is the current of the ideal source on pd: with trapezoidal integration that current rings
+from one time step to the next after the pd edge and never dies out, the same ringing that made
+`supply.sp` and `bias.sp` use Gear integration, and the step control met it at the end point.
+`func.sp` now uses Gear integration and ends at 10 us again. Its settled errors at the levels
+with no input (d1, d4) fell from about 1e-6 V to 1e-9 V or less, the largest error moved from
+0.0128 % to 0.012786 % at ff_hot, and the run went through at the four corners and the eight
+crossings (`signoff sim` of `func` at both sets, at 4043397 with the change).
 
 ## Outputs 8 % apart in their capacitance to vss
 
