@@ -50,54 +50,56 @@ are the whole ring, so a chip's power grid lands on it anywhere along its four s
 
 ## Results
 
-The table comes from the CI run (`bash .ci/run` in a fresh clone, empty HOME) of commit 281ff15
-on 2026-12-25, printed from its output folder by `doc/results_table.py`. Every transistor
+The table comes from the CI run (`bash .ci/run` in a fresh clone, empty HOME, Debian's Python
+3.13 first on PATH) of commit de6525d on 2026-12-25, printed from its output folder by
+`doc/results_table.py`. Every transistor
 figure comes from the extracted layouts of `fda_core` and `bias_pd` (Magic, capacitance only),
 with nothing simulated from a schematic, and the loop benches carry what the top cell adds to
 the core's nodes (`benches/cover.spice`). The model's rows come from the Verilog-A model fitted
 to that netlist at each corner. Every bench of `signoff/kasadcdriver.toml` ran at the four
 locked corners (tt, ss_cold, ss_hot, ff_hot), with 20 fixed-seed mismatch samples where the
-rows ask for them. The run took 11 min 49 s on 8 cores from start to end, installs included:
-`make` took 40 s (the views, the model, and func, dc and step at tt) and `make test` 665 s. Of
-that, `signoff run signoff/kasadcdriver.toml` took 587 s, its rows 439 s (the model bench's
-fits and transients at every corner, and the mismatch samples) and its two planted faults
-148 s; the macro's configuration took 55 s, and the measurement tests, the views built again,
-the antenna check and the two blocks' configurations the rest. `doc/datasheet.md` carries the
+rows ask for them. The run took 10 min 36 s on 8 cores from start to end, installs included:
+`make` took 59 s (the Python environment, the views, the model, and func, dc and step at tt)
+and `make test` 574 s. Of that, `signoff run signoff/kasadcdriver.toml` took its rows 371 s
+(the 85 `dc` runs with the mismatch samples most of all, then the model bench's fits and
+transients at every corner) and its two planted faults 112 s; the macro's configuration took
+about 70 s, and the measurement tests, the views built again, the antenna check and the two
+blocks' configurations the rest. `doc/datasheet.md` carries the
 same table, with the figures the benches print beside their rows.
 
 | row | what | limit | typical (tt) | worst | at | unit |
 |---|---|---|---|---|---|---|
-| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009264 | 0.0092645 | tt | % |
-| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009264 | 0.012802 | ff_hot | % |
-| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.003826 | 0.0053684 | ff_hot | mV |
-| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 3.074 (median of 20 samples) | 6.9292 | ff_hot sample 16 | mV |
+| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009252 | 0.0092523 | tt | % |
+| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009252 | 0.012786 | ff_hot | % |
+| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.003827 | 0.005379 | ff_hot | mV |
+| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 1.75 (median of 20 samples) | 6.6907 | ss_cold sample 13 | mV |
 | gain_error | Closed-loop gain error against 4 at the macro pins, untrimmed | no limit | 0.01821 | 0.018212 | tt | % |
-| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 74.45 | 90.832 | ss_hot | ns |
-| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.6218 | 0.79944 | ss_cold | us |
-| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 0.9354 | 1.453 | ss_cold | mV |
-| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.739 (temp=85) | 44.92 | ff_hot temp=85 | nA |
-| supply_current | Supply current, bias branch included | at most 600 | 447.5 | 447.49 | tt | uA |
-| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 76.74 | 76.41 | ff_hot | deg |
-| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 62.72 | 60.855 | ff_hot | deg |
-| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.2109 | -0.22211 | ff_hot | dB |
-| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.4406 (median of 20 samples) | 1.1465 | tt sample 20 | mV |
-| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 909.1 to 916.1 (3sigma of 20 samples) | 909.14 | tt, 3sigma of 20 samples | kOhm |
-| thd | THD at 10 kHz, 2.0 Vpp differential output (model) | at most -70 | -112.8 | -109.87 | ff_hot | dB |
-| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 0.2318 | 0.26486 | ss_hot | % |
+| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 74.47 | 90.672 | ss_hot | ns |
+| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.677 | 0.83265 | ss_cold | us |
+| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 0.8659 | 1.762 | ss_cold | mV |
+| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.756 (temp=85) | 44.939 | ff_hot temp=85 | nA |
+| supply_current | Supply current, bias branch included | at most 600 | 457.2 | 457.2 | tt | uA |
+| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 76.72 | 76.394 | ff_hot | deg |
+| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 71.24 | 67.375 | ff_hot | deg |
+| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.218 | -0.2285 | ff_hot | dB |
+| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.2593 (median of 20 samples) | 2.29 | tt sample 7 | mV |
+| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 909.3 to 916 (3sigma of 20 samples) | 909.28 | tt, 3sigma of 20 samples | kOhm |
+| thd | THD at 10 kHz, 2.0 Vpp differential output (model) | at most -70 | -112.8 | -109.86 | ff_hot | dB |
+| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 0.2335 | 0.26833 | ss_hot | % |
 | noise | Integrated output noise, 1 kHz to 1 MHz, from .noise | at most 220 | 132.4 | 150.45 | ss_hot | uV |
-| thd_stretch | THD at 10 kHz, 2.0 Vpp differential output (model), stretch | at most -76 | -112.8 | -109.87 | ff_hot | dB |
-| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.007171 | ff_hot vdd=1.71 | mV |
+| thd_stretch | THD at 10 kHz, 2.0 Vpp differential output (model), stretch | at most -76 | -112.8 | -109.86 | ff_hot | dB |
+| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.0071752 | ff_hot vdd=1.71 | mV |
 
 The last row is the project's own. It holds the crossing of fast, hot and low supply with low
 resistors, where the PMOS loads have their least headroom. All four configurations ended in
 SIGNOFF PASS, and `signoff/pending` holds only the antenna row, whose check `make antenna`
 runs in CI and passed. On the whole drawn macro (`signoff/kasadcdriver_top.toml`) DRC is
-clean, LVS matches 95 devices and 9 ports, the LEF passes signoff's check, a 1 V differential
-step settles in 71.4 to 73.3 ns at tt, ss_cold and ff_hot (`step_settle_macro`, against 500
-ns), and the detector shelf reads -0.2055 to -0.2224 dB (`det_shelf_macro`, against -0.5 dB).
-`fda_core` alone matches 75 devices and 15 ports and keeps 76.5 to 77.4 deg of differential
+clean, LVS matches 107 devices and 9 ports, the LEF passes signoff's check, a 1 V differential
+step settles in 71.5 to 73.3 ns at tt, ss_cold and ff_hot (`step_settle_macro`, against 500
+ns), and the detector shelf reads -0.2139 to -0.2287 dB (`det_shelf_macro`, against -0.5 dB).
+`fda_core` alone matches 87 devices and 15 ports and keeps 76.5 to 77.4 deg of differential
 phase margin at tt, ss_cold and ff_hot; `bias_pd` alone matches 20 devices and 10 ports and
-draws 44.1 nA at most in power-down at 85 C. All four planted faults were caught.
+draws 44.1 nA at most in power-down at 85 C. All five planted faults were caught.
 `doc/extracted.md` sets every row's schematic and extracted figures side by side.
 
 ## Layout

@@ -39,8 +39,8 @@ array of 10 kOhm units, so the gain holds across process and temperature.
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit 281ff15 (`bash .ci/run` in a fresh clone with
-an empty HOME, 2026-12-25), which ran every bench of `signoff/kasadcdriver.toml` at the four
+The figures below come from the CI run of commit de6525d (`bash .ci/run` in a fresh clone with
+an empty HOME and Debian's Python 3.13 first on PATH, 2026-12-25), which ran every bench of `signoff/kasadcdriver.toml` at the four
 locked corners and ended in SIGNOFF PASS on every configuration. The corners are tt (1.8 V,
 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high), ss_hot (1.71 V, 85 C, high) and
 ff_hot (1.89 V, 85 C, low). Typical is the tt figure, and worst is the worst over the corners
@@ -53,26 +53,26 @@ first of them.
 
 | row | what | limit | typical (tt) | worst | at | unit |
 |---|---|---|---|---|---|---|
-| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009264 | 0.0092645 | tt | % |
-| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009264 | 0.012802 | ff_hot | % |
-| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.003826 | 0.0053684 | ff_hot | mV |
-| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 3.074 (median of 20 samples) | 6.9292 | ff_hot sample 16 | mV |
+| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009252 | 0.0092523 | tt | % |
+| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009252 | 0.012786 | ff_hot | % |
+| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.003827 | 0.005379 | ff_hot | mV |
+| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 1.75 (median of 20 samples) | 6.6907 | ss_cold sample 13 | mV |
 | gain_error | Closed-loop gain error against 4 at the macro pins, untrimmed | no limit | 0.01821 | 0.018212 | tt | % |
-| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 74.45 | 90.832 | ss_hot | ns |
-| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.6218 | 0.79944 | ss_cold | us |
-| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 0.9354 | 1.453 | ss_cold | mV |
-| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.739 (temp=85) | 44.92 | ff_hot temp=85 | nA |
-| supply_current | Supply current, bias branch included | at most 600 | 447.5 | 447.49 | tt | uA |
-| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 76.74 | 76.41 | ff_hot | deg |
-| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 62.72 | 60.855 | ff_hot | deg |
-| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.2109 | -0.22211 | ff_hot | dB |
-| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.4406 (median of 20 samples) | 1.1465 | tt sample 20 | mV |
-| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 909.1 to 916.1 (3sigma of 20 samples) | 909.14 | tt, 3sigma of 20 samples | kOhm |
-| thd | THD at 10 kHz, 2.0 Vpp differential output (model) | at most -70 | -112.8 | -109.87 | ff_hot | dB |
-| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 0.2318 | 0.26486 | ss_hot | % |
+| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 74.47 | 90.672 | ss_hot | ns |
+| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.677 | 0.83265 | ss_cold | us |
+| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 0.8659 | 1.762 | ss_cold | mV |
+| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.756 (temp=85) | 44.939 | ff_hot temp=85 | nA |
+| supply_current | Supply current, bias branch included | at most 600 | 457.2 | 457.2 | tt | uA |
+| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 76.72 | 76.394 | ff_hot | deg |
+| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 71.24 | 67.375 | ff_hot | deg |
+| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.218 | -0.2285 | ff_hot | dB |
+| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.2593 (median of 20 samples) | 2.29 | tt sample 7 | mV |
+| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 909.3 to 916 (3sigma of 20 samples) | 909.28 | tt, 3sigma of 20 samples | kOhm |
+| thd | THD at 10 kHz, 2.0 Vpp differential output (model) | at most -70 | -112.8 | -109.86 | ff_hot | dB |
+| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 0.2335 | 0.26833 | ss_hot | % |
 | noise | Integrated output noise, 1 kHz to 1 MHz, from .noise | at most 220 | 132.4 | 150.45 | ss_hot | uV |
-| thd_stretch | THD at 10 kHz, 2.0 Vpp differential output (model), stretch | at most -76 | -112.8 | -109.87 | ff_hot | dB |
-| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.007171 | ff_hot vdd=1.71 | mV |
+| thd_stretch | THD at 10 kHz, 2.0 Vpp differential output (model), stretch | at most -76 | -112.8 | -109.86 | ff_hot | dB |
+| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.0071752 | ff_hot vdd=1.71 | mV |
 
 Gain error is untrimmed and is the closed-loop gain at the pins against 4, 50 Ohm sources
 included. The power-down current is taken at 85 C at every corner. det_load is the detector's
@@ -83,13 +83,13 @@ The benches print these figures beside their rows:
 | figure | typical (tt) | least | greatest | unit | bench |
 |---|---|---|---|---|---|
 | THD at 10 kHz, 2.0 Vpp differential, transistors | -111.4 | -113.5 | -108.4 | dB | model |
-| closed-loop -3 dB bandwidth, transistors | 16.74 | 13.4 | 17.58 | MHz | model |
-| closed-loop -3 dB bandwidth, model | 16.78 | 13.44 | 17.61 | MHz | model |
+| closed-loop -3 dB bandwidth, transistors | 16.75 | 13.41 | 17.59 | MHz | model |
+| closed-loop -3 dB bandwidth, model | 16.79 | 13.44 | 17.63 | MHz | model |
 | differential loop gain at 10 kHz | 62 | 60.29 | 62.53 | dB | model |
-| differential output limit (DC sweep) | 1.774 | 1.601 | 1.782 | V | model |
+| differential output limit (DC sweep) | 1.774 | 1.603 | 1.784 | V | model |
 | differential loop gain at 1 kHz | 74.85 | 72.49 | 76.93 | dB | dm_loop |
 | differential loop crossover | 12.68 | 10.34 | 13.36 | MHz | dm_loop |
-| common-mode loop crossover | 14.67 | 12.15 | 16.8 | MHz | cm_loop |
+| common-mode loop crossover | 11.36 | 9.241 | 13.12 | MHz | cm_loop |
 
 ## Typical curves
 
@@ -97,7 +97,7 @@ Each plot is drawn by `doc/plots/datasheet.py` from the output folder of the sam
 (1.8 V, 27 C), and the caption of each names its run. The transistor curves come from the
 extracted `fda_core` and `bias_pd`, and the spectrum from the behavioural model fitted at that
 corner. The loop plot's common-mode curve comes from the Tian probes driven in phase at the
-outputs; it crosses 0 dB near 15 MHz, above the differential loop's crossover near 13 MHz.
+outputs; it crosses 0 dB near 11 MHz, just below the differential loop's crossover near 13 MHz.
 
 ![Differential and common-mode loop gain and phase](plots/ds_loops.png)
 
@@ -114,7 +114,7 @@ outputs; it crosses 0 dB near 15 MHz, above the differential loop's crossover ne
 ## Connecting the macro
 
 **ibias.** Source 10 uA into the pin from a PMOS mirror on the same vdd. The pin is the gate and
-drain of an NMOS diode behind a series switch and sits near 0.71 V at typical (model bench, same
+drain of an NMOS diode behind a series switch and sits near 0.63 V at typical (model bench, same
 CI run, extracted blocks), so the mirror needs that much compliance. In power-down the switch
 opens, the pin draws no current and the mirror's output rises toward vdd. Every bias inside the
 macro scales with this current, so its accuracy sets the supply current and the bandwidth.

@@ -54,6 +54,15 @@ from 0.013 % to 0.018 % with the differential loop gain at 1 kHz, which drops fr
 counts in place of the schematic's hand-entered areas and nf, which we take to be a part of
 the cause; no run has separated it from the wiring.
 
+Since that run the core has gained vbp's bypass capacitors, and the error amplifier runs at
+twice the current with the lag resistor halved and its capacitance doubled (design review row
+R22). On the cells of de6525d the common-mode loop keeps 71.03 deg at ff_hot on the schematic
+(`signoff sim signoff/kasadcdriver.toml cm_loop wake --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0 --schematic`) and 67.38 deg on the extracted blocks (the README's CI run of
+de6525d), a loss of 3.7 deg against 5.4 before; the wake-up takes 0.822 us and 0.833 us at
+ss_cold. The table above was not rerun for the other rows; the README's results give every
+row on the extracted blocks of de6525d.
+
 ## Pairs that must match
 
 The capacitance to vss of the two outputs and of the two summing nodes, each pair within 5 %
