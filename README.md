@@ -254,7 +254,9 @@ The ring fault passes both of the project's own checks of the LEF: `make integra
 and routes the macro with the swapped pins (the chip's grid lands vccd1 on whichever ring the
 LEF calls vdd), and `tests/test_lef_pins.py` checks the pins' kinds, layers and places but not
 which ring carries which net. Only signoff's `lef` check, which compares the LEF with the
-layout, catches it (RING_FAULT_RUN).
+layout, catches it. With the patch applied to a worktree of 244642c, `make integration` passed,
+landing the chip's vccd1 on the inner ring through 10 vias, and `tests/test_lef_pins.py` passed
+8 of 8.
 
 ## Tools
 
