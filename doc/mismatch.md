@@ -65,3 +65,29 @@ repairs from each other; the narrow bias fingers shifted vbp by 23 mV (`doc/fail
 with it the first stage's balance, which the repaired record no longer carries. The
 detector's error falls by about 12 %, with its strings redrawn as nine 50 um strips each
 between the two drawings; no run separates that from the rest either.
+
+## The error amplifier at twice the current
+
+The common-mode loop's repair (design review row R22) doubled the error amplifier's tail
+current and its mirror, halved the mirror's degeneration, and halved the lag resistor, which
+lowers the amplifier's gain at DC. The same target was run once more on the extracted layout
+of 244642c (cells, layout and benches those of the README's CI run of de6525d), in the project's
+own folder with nothing else running on the machine's 8 cores. It took about 23 minutes, and
+each of the 800 runs gave its figures.
+
+| Row | Corner | Samples | Mean (mV) | Sigma (mV) | Mean + 3 sigma (mV) | Worst (mV) | Limit (mV) |
+|---|---|---|---|---|---|---|---|
+| cm_error | tt | 200 | 3.074 | 1.929 | 8.861 | 10.189 | 20 |
+| cm_error | ss_cold | 200 | 3.195 | 2.073 | 9.413 | 10.556 | 20 |
+| det_mismatch | tt | 200 | 0.517 | 0.399 | 1.714 | 2.290 | 3 |
+| det_mismatch | ss_cold | 200 | 0.518 | 0.400 | 1.717 | 2.298 | 3 |
+
+Against the repaired drawing above (446286b), the mean cm_error rises from 2.97 mV to 3.07 mV
+at tt and from 2.97 mV to 3.20 mV at ss_cold, and its mean plus three sigma from 9.0 mV and
+8.8 mV to 8.9 mV and 9.4 mV, still under the 10 mV that the schematic record showed and the
+15 mV at which the error amplifier's offset would have to be cut. The worst sample reads
+10.6 mV, 9.4 mV inside the limit. The detector's error reads higher (mean plus three sigma
+1.71 mV against 1.40 mV, worst 2.30 mV against 1.56 mV) although its strings did not change; the
+extraction of the changed core names its nodes and devices in another order, which we take to
+move the samples' random draws onto other devices. No run has tested that, and it stays
+within the 3 mV limit.
