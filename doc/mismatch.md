@@ -87,7 +87,6 @@ at tt and from 2.97 mV to 3.20 mV at ss_cold, and its mean plus three sigma from
 8.8 mV to 8.9 mV and 9.4 mV, still under the 10 mV that the schematic record showed and the
 15 mV at which the error amplifier's offset would have to be cut. The worst sample reads
 10.6 mV, 9.4 mV inside the limit. The detector's error reads higher (mean plus three sigma
-1.71 mV against 1.40 mV, worst 2.30 mV against 1.56 mV) although its strings did not change; the
-extraction of the changed core names its nodes and devices in another order, which we take to
-move the samples' random draws onto other devices. No run has tested that, and it stays
-within the 3 mV limit.
+1.71 mV against 1.40 mV, worst 2.30 mV against 1.56 mV) although its strings did not change.
+The cause was not found, and no run has separated one; the figure stays within the 3 mV limit,
+and the CI run's 20 samples give 2.29 mV at worst as well.
