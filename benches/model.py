@@ -28,10 +28,10 @@ BIAS_AMPS = 10e-6
 FLOOR_MARGIN_DB = 20
 STEP_AGREEMENT_DB = 0.5
 
-# ngspice reports these and still exits with 0
 # the transistor DC sweep in 5 mV steps from -0.6 V to 0.6 V, as four parts
 DC_PARTS = [("-0.6", "-0.305"), ("-0.3", "-0.005"), ("0", "0.295"), ("0.3", "0.6")]
 
+# ngspice reports these and still exits with 0
 FAILURES = re.compile(r"^\s*Error|Timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
 
 
@@ -69,6 +69,18 @@ def finish(job):
         raise MeasureError(f"{template} failed ({reason}); see {log}")
 
 
+def finish_all(jobs):
+    """Waits for every run before failing on the first that failed, so none is left running."""
+    errors = []
+    for job in jobs:
+        try:
+            finish(job)
+        except MeasureError as error:
+            errors.append(error)
+    if errors:
+        raise errors[0]
+
+
 def simulate(template, folder, values, deck_name=None):
     finish(start(template, folder, values, deck_name))
 
@@ -94,8 +106,7 @@ def transistor_runs(env, folder):
     for index, (low, high) in enumerate(DC_PARTS):
         part = values | {"FROM": low, "TO": high, "OUTPUT": parts[index].name}
         jobs.append(start("transistor_dc.sp", folder, part, f"transistor_dc_{index}.sp"))
-    for job in jobs:
-        finish(job)
+    finish_all(jobs)
     (folder / "transistor_dc.txt").write_text("".join(part.read_text() for part in parts))
 
     common_p, common_n, bias_pin = read_operating_point(folder / "transistor_op.txt", 3)

@@ -8,7 +8,7 @@
 XME1 out vs tail vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XME2 dm vref tail vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 20 uA, two bias units: the doubled current keeps the loop's crossover with the lag resistor
-* halved, and slews the lag capacitor through the wake-up as fast as before
+* halved, and slews the doubled lag capacitance through the wake-up nearly as fast as before
 XMET tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * mirror
@@ -24,12 +24,12 @@ XRM2B rn1 sm2 vss sky130_fd_pr__res_high_po_1p41 l=21.15
 
 * lag network
 * Above its zero the amplifier's gain flattens to gm Rlag, so cmc adds no second integrator.
-* 10 kOhm, two half-length units, and about 9.4 pF: zero near 1.7 MHz, well under the
-* common-mode crossover.
+* 10 kOhm, two half-length units, and twice the former 4.7 pF: zero near 1.7 MHz, well under
+* the common-mode crossover.
 * The low resistor moves the pole that cmc's own capacitance makes with it to twice the frequency.
 * Four 24 um MIM squares (Magic's generator draws at most 30 um a side) give 4.7 pF; PMOS
-* capacitors under them, inverted at every corner (cmc sits 0.8 V or more below vdd), give the rest
-* in the same area.
+* capacitors under them, inverted at every corner (cmc sits 0.8 V or more below vdd), give about
+* as much again in the same area by a hand estimate, less where cmc sits nearest vdd (ff, 85 C).
 XRLAG1 out lag1 vss sky130_fd_pr__res_high_po_1p41 l=21.15
 XRLAG2 lag1 lag vss sky130_fd_pr__res_high_po_1p41 l=21.15
 XCLAG1 lag vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
