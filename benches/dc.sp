@@ -3,23 +3,28 @@
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 
+* gain 4, or gain 1 with gain1 = 1
+.param gain1=0
+.param gain={4 - 3*gain1}
+
 .param rsrc=50
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
 vocm vocm 0 0.9
+vgain1 gain1 0 {gain1*vdd}
 xbias ibias vdd vsup 0 bench_ibias
 
 * inputs
 vid vid 0 0
-einp sinp vocm vid 0 0.5
-einn sinn vocm vid 0 -0.5
+einp sinp vocm vid 0 {2/gain}
+einn sinn vocm vid 0 {-2/gain}
 rsp sinp inp {rsrc}
 rsn sinn inn {rsrc}
 vpd pd 0 0
 
-xdut inp inn outp outn vocm ibias pd vdd 0 kasadcdriver
+xdut inp inn outp outn vocm ibias pd gain1 vdd 0 kasadcdriver
 cloadp outp 0 2p
 cloadn outn 0 2p
 

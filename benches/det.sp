@@ -26,7 +26,7 @@ einp inp 0 outn 0 1
 einn inn 0 outp 0 1
 
 * core, the error amplifier's input on sense as in place
-xdut inp inn aop aon outp outn vocm vbn vcn vbp vcp pdo pdbo vdd 0 fda_core
+xdut inp inn aop aon outp outn vocm 0 vbn vcn vbp vcp pdo pdbo vdd 0 fda_core
 
 .save v(outp) v(outn) v(xdut.sense) i(visp) i(visn)
 .dc vod -1 1 2

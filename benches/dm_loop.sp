@@ -2,6 +2,9 @@
 
 .include fixture.spice
 
+* gain 4, or gain 1 with gain1 = 1
+.param gain1=0
+
 * The core's own configuration lists fda_core alone and takes the bias block from here.
 .include ../cells/bias_pd.spice
 
@@ -9,6 +12,7 @@
 vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
 vocm vocm 0 0.9
+vgain1 gain1 0 {gain1*vdd}
 xbias ibias vdd vsup 0 bench_ibias
 vpd pd 0 0
 
@@ -17,7 +21,7 @@ rsp vocm inp 50
 rsn vocm inn 50
 
 * core with the loop broken between aop/outp and aon/outn
-xcore inp inn aop aon outp outn vocm vbn vcn vbp vcp pdo pdbo vdd 0 fda_core
+xcore inp inn aop aon outp outn vocm gain1 vbn vcn vbp vcp pdo pdbo vdd 0 fda_core
 xbias_pd ibias pd vbn vcn vbp vcp pdo pdbo vdd 0 bias_pd
 
 * What the whole macro adds to the core's own nodes, the metal5 cover above all, read from

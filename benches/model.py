@@ -27,6 +27,11 @@ STEP = 1 / (FREQUENCY * SAMPLES_PER_PERIOD)
 BIAS_AMPS = 10e-6
 FLOOR_MARGIN_DB = 20
 STEP_AGREEMENT_DB = 0.5
+# The loop gain is fitted up to about four times its crossover, the band that sets the
+# closed-loop bandwidth. Above it the nulling resistor's zero and the poles past it take more
+# terms than the model's three poles and one zero, and a fit to 300 MHz missed the
+# closed-loop bandwidth by 11 % at typical.
+LOOP_FIT_TOP_HZ = 5e7
 
 # the transistor DC sweep in 5 mV steps from -0.6 V to 0.6 V, as four parts
 DC_PARTS = [("-0.6", "-0.305"), ("-0.3", "-0.005"), ("0", "0.295"), ("0.3", "0.6")]
@@ -129,7 +134,9 @@ def parameters(runs):
     network = fit.resistors(runs["rin"], abs(runs["closed"][0]), abs(runs["loop"][0]), runs["zpd"])
     beta = (network["rin"] + fit.SOURCE_OHM) / (network["rin"] + fit.SOURCE_OHM + network["rf"])
     found = dict(network)
-    found.update(fit.open_loop(runs["frequency"], runs["loop"], beta))
+    # gain 1 takes the tap halfway along the same string
+    found["rin_gain1"] = found["rf_gain1"] = (network["rin"] + network["rf"]) / 2
+    found.update(fit.open_loop(runs["frequency"], runs["loop"], beta, LOOP_FIT_TOP_HZ))
     found.update(fit.swing(runs["vod"], runs["vd"]))
     found["vlim"] = fit.output_limit(runs["vod"])
     if fit.folds(found):
@@ -143,7 +150,7 @@ def parameters(runs):
     return found
 
 
-MODEL_KEYS = ["rin", "rf", "rdet", "a0", "t1", "t2", "t3", "tz", "vos", "vfit", "k2", "k3", "k4", "k5", "vlim",
+MODEL_KEYS = ["rin", "rf", "rin_gain1", "rf_gain1", "rdet", "a0", "t1", "t2", "t3", "tz", "vos", "vfit", "k2", "k3", "k4", "k5", "vlim",
               "kcm", "vcm0", "tcz", "tcp", "tc0", "qcm", "tc3", "idd", "ipd", "vbias", "rbias"]
 
 

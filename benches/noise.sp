@@ -3,10 +3,14 @@
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 
+* gain 4, or gain 1 with gain1 = 1
+.param gain1=0
+
 * supplies and bias
 vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
 vocm vocm 0 0.9
+vgain1 gain1 0 {gain1*vdd}
 xbias ibias vdd vsup 0 bench_ibias
 vpd pd 0 0
 
@@ -17,7 +21,7 @@ einn sinn vocm vid 0 -0.5
 rsp sinp inp 50
 rsn sinn inn 50
 
-xdut inp inn outp outn vocm ibias pd vdd 0 kasadcdriver
+xdut inp inn outp outn vocm ibias pd gain1 vdd 0 kasadcdriver
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -20,7 +20,7 @@ vpd pd 0 0
 rsp vocm inp 50
 rsn vocm inn 50
 
-xdut inp inn outp outn vocm ibias pd vdd 0 kasadcdriver
+xdut inp inn outp outn vocm ibias pd 0 vdd 0 kasadcdriver
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -3,10 +3,14 @@
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 
+* gain 4, or gain 1 with gain1 = 1
+.param gain1=0
+
 * supplies, bias reference and vocm ramped from 0 V in 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
 vsup vsup 0 pwl(0 0 10u {vdd})
 vocm vocm 0 pwl(0 0 10u 0.9)
+vgain1 gain1 0 pwl(0 0 10u {gain1*vdd})
 xbias ibias vdd vsup 0 bench_ibias
 
 * inputs follow vocm, 0 V differential, 50 Ohm per side
@@ -17,7 +21,7 @@ rsn sinn inn 50
 
 vpd pd 0 0
 
-xdut inp inn outp outn vocm ibias pd vdd 0 kasadcdriver
+xdut inp inn outp outn vocm ibias pd gain1 vdd 0 kasadcdriver
 cloadp outp 0 2p
 cloadn outn 0 2p
 

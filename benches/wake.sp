@@ -3,23 +3,28 @@
 .include ../cells/kasadcdriver.spice
 .include fixture.spice
 
+* gain 4, or gain 1 with gain1 = 1
+.param gain1=0
+.param gain={4 - 3*gain1}
+
 * supplies and bias
 vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
 vocm vocm 0 0.9
+vgain1 gain1 0 {gain1*vdd}
 xbias ibias vdd vsup 0 bench_ibias
 
 * inputs: 0.25 V differential, 50 Ohm per side
 vid vid 0 0.25
-einp sinp vocm vid 0 0.5
-einn sinn vocm vid 0 -0.5
+einp sinp vocm vid 0 {2/gain}
+einn sinn vocm vid 0 {-2/gain}
 rsp sinp inp 50
 rsn sinn inn 50
 
 * pd released at 1 us
 vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
-xdut inp inn outp outn vocm ibias pd vdd 0 kasadcdriver
+xdut inp inn outp outn vocm ibias pd gain1 vdd 0 kasadcdriver
 cloadp outp 0 2p
 cloadn outn 0 2p
 

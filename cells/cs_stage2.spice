@@ -15,8 +15,8 @@ XML2 aon vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=15 ad=43.5 as=43.5 p
 * Miller capacitors and nulling resistors
 XCC1 zp aop sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC2 zn aon sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XRZ1 o1p zp vss sky130_fd_pr__res_high_po_1p41 l=3
-XRZ2 o1n zn vss sky130_fd_pr__res_high_po_1p41 l=3
+XRZ1 o1p zp vss sky130_fd_pr__res_high_po_1p41 l=12
+XRZ2 o1n zn vss sky130_fd_pr__res_high_po_1p41 l=12
 
 * power-down
 XMPD1 o1p pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,4 +1,4 @@
-"""Settling times of the step and wake benches, to 1 mV of the final value."""
+"""Settling times of the step, wake and mode_change benches, to 1 mV of the final value."""
 
 import sys
 
@@ -70,6 +70,22 @@ def step_settling(time, vod, vid, band=BAND, span=STEP_FINAL_SPAN):
             for start, stop in zip(starts, stops)]
 
 
+def mode_settling(time, vod, mode, band=BAND, span=STEP_FINAL_SPAN):
+    """Settling time after each edge of gain1, rising first, then falling.
+
+    Each is judged against the mean of the last span before the next edge or the end.
+    """
+    edges = edge_starts(time, mode)
+    if [sign for _, sign in edges] != [1, -1]:
+        raise MeasureError(f"expected a rising then a falling gain1 edge, found signs {[sign for _, sign in edges]}")
+    starts = [edge for edge, _ in edges]
+    stops = starts[1:] + [time[-1]]
+    if min(stop - start for start, stop in zip(starts, stops)) < 0.99 * STEP_LEVEL:
+        raise MeasureError(f"a level is shorter than {STEP_LEVEL * 1e6:g} us")
+    return [settling_time(time, vod, start, stop, final_value(time, vod, stop, span), band, span)
+            for start, stop in zip(starts, stops)]
+
+
 def worst(times):
     """The longest settling time, or None if any step never settled."""
     if any(time is None for time in times):
@@ -110,9 +126,20 @@ def measure_wake():
     return [("settle_us", 1e6 * settle)]
 
 
+def measure_mode_change():
+    time, (vod, mode) = read_columns(run_folder() / "mode_change.txt", 2)
+    times = mode_settling(time, vod, mode)
+    settle = worst(times)
+    if settle is None:
+        missed = [("to gain 1", "to gain 4")[number] for number, settle_time in enumerate(times) if settle_time is None]
+        print(f"mode_change: the output never stays within {BAND * 1e3:g} mV after the change {', '.join(missed)}, so no figure")
+        return []
+    return [("settle_ns", 1e9 * settle)]
+
+
 if __name__ == "__main__":
-    modes = {"step": measure_step, "wake": measure_wake}
+    modes = {"step": measure_step, "wake": measure_wake, "mode_change": measure_mode_change}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        print("usage: python3 -m measure.settling step|wake", file=sys.stderr)
+        print("usage: python3 -m measure.settling step|wake|mode_change", file=sys.stderr)
         sys.exit(2)
     main(modes[sys.argv[1]])

@@ -2,14 +2,16 @@
 
 `include "disciplines.vams"
 
-module kasadcdriver(inp, inn, outp, outn, vocm, ibias, pd, vdd, vss);
-    inout inp, inn, outp, outn, vocm, ibias, pd, vdd, vss;
-    electrical inp, inn, outp, outn, vocm, ibias, pd, vdd, vss;
+module kasadcdriver(inp, inn, outp, outn, vocm, ibias, pd, gain1, vdd, vss);
+    inout inp, inn, outp, outn, vocm, ibias, pd, gain1, vdd, vss;
+    electrical inp, inn, outp, outn, vocm, ibias, pd, gain1, vdd, vss;
     electrical sp, sn, pole1, pole2, pole3, cm, cm_rate, cm_lead, cm_lag;
 
-    // feedback network and detector
+    // feedback network at gain 4 and at gain 1, and detector
     parameter real rin = 10e3 from (0:inf);
     parameter real rf = 40e3 from (0:inf);
+    parameter real rin_gain1 = 25e3 from (0:inf);
+    parameter real rf_gain1 = 25e3 from (0:inf);
     parameter real rdet = 900e3 from (0:inf);
 
     // open-loop gain A(s) = a0 (1 + s tz) / ((1 + s t1)(1 + s t2)(1 + s t3))
@@ -46,20 +48,24 @@ module kasadcdriver(inp, inn, outp, outn, vocm, ibias, pd, vdd, vss);
 
     // The output is a 1 Ohm source so that it stays a branch in power-down, and pd is
     // read against half the supply with a 20 mV soft edge, because OpenVAF has no transition.
+    // gain1 is read the same way.
     localparam real rout = 1;
     localparam real pd_edge = 0.02;
     localparam real g_off = 1e-12;
 
-    real on, vd, v, inside, slope, bend, limited;
+    real on, gain_one, g_in, g_f, vd, v, inside, slope, bend, limited;
 
     analog begin
         on = 1 / (1 + exp((V(pd, vss) - 0.5 * V(vdd, vss)) / pd_edge));
 
-        // input and feedback resistors
-        I(inp, sp) <+ V(inp, sp) / rin;
-        I(inn, sn) <+ V(inn, sn) / rin;
-        I(outn, sp) <+ V(outn, sp) / rf;
-        I(outp, sn) <+ V(outp, sn) / rf;
+        // input and feedback resistors of the selected tap
+        gain_one = 1 / (1 + exp((0.5 * V(vdd, vss) - V(gain1, vss)) / pd_edge));
+        g_in = (1 - gain_one) / rin + gain_one / rin_gain1;
+        g_f = (1 - gain_one) / rf + gain_one / rf_gain1;
+        I(inp, sp) <+ V(inp, sp) * g_in;
+        I(inn, sn) <+ V(inn, sn) * g_in;
+        I(outn, sp) <+ V(outn, sp) * g_f;
+        I(outp, sn) <+ V(outp, sn) * g_f;
         I(outp, outn) <+ V(outp, outn) / rdet;
 
         // gain over the swing

@@ -15,7 +15,7 @@ einn sinn vocm vid 0 -0.5
 rsp sinp inp 50
 rsn sinn inn 50
 
-ndut inp inn outp outn vocm ibias pd vdd 0 kasadcdriver_fitted
+ndut inp inn outp outn vocm ibias pd 0 vdd 0 kasadcdriver_fitted
 cloadp outp 0 2p
 cloadn outn 0 2p
 

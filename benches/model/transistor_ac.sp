@@ -17,7 +17,7 @@ xbl ibl vdd vsup 0 bench_ibias
 vocml vocml 0 0.9
 rlp vocml lip 50
 rln vocml lin 50
-xl lip lin aop aon lop lon vocml vbn vcn vbp vcp pdo pdbo vdd 0 fda_core
+xl lip lin aop aon lop lon vocml 0 vbn vcn vbp vcp pdo pdbo vdd 0 fda_core
 xlb ibl pdoff vbn vcn vbp vcp pdo pdbo vdd 0 bias_pd
 clp lop 0 2p
 cln lon 0 2p
@@ -33,7 +33,7 @@ ecp scp vref vid 0 0.5
 ecn scn vref vid 0 -0.5
 rcp scp cip 50
 rcn scn cin 50
-xc cip cin cop con vref ibc pdoff vdd 0 kasadcdriver
+xc cip cin cop con vref ibc pdoff 0 vdd 0 kasadcdriver
 ccp cop 0 2p
 ccn con 0 2p
 
@@ -42,7 +42,7 @@ xbm ibm vdd vsup 0 bench_ibias
 vocmm vocmm 0 dc 0.9 ac 1
 rmp vref mip 50
 rmn vref min 50
-xm mip min mop mon vocmm ibm pdoff vdd 0 kasadcdriver
+xm mip min mop mon vocmm ibm pdoff 0 vdd 0 kasadcdriver
 cmp mop 0 2p
 cmn mon 0 2p
 
@@ -50,7 +50,7 @@ cmn mon 0 2p
 xbz ibz vdd vsup 0 bench_ibias
 rzp vref zip 50
 rzn vref zin 50
-xz zip zin zop zon vref ibz pdon vdd 0 kasadcdriver
+xz zip zin zop zon vref ibz pdon 0 vdd 0 kasadcdriver
 czp zop 0 2p
 czn zon 0 2p
 izp 0 zop dc 0 ac 1
@@ -60,7 +60,7 @@ izn 0 zon dc 0 ac 1 180
 iibb vdd ibb dc 10u ac 1
 rbp vref bip 50
 rbn vref bin 50
-xb bip bin bop bon vref ibb pdoff vdd 0 kasadcdriver
+xb bip bin bop bon vref ibb pdoff 0 vdd 0 kasadcdriver
 cbp bop 0 2p
 cbn bon 0 2p
 

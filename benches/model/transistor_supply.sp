@@ -18,7 +18,7 @@ rsn vocm inn 50
 * pd asserted from 5 us to 25 us
 vpd pd 0 pwl(0 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
 
-xdut inp inn outp outn vocm ibias pd vdd 0 kasadcdriver
+xdut inp inn outp outn vocm ibias pd 0 vdd 0 kasadcdriver
 cloadp outp 0 2p
 cloadn outn 0 2p
 

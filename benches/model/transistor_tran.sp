@@ -19,7 +19,7 @@ einn sinn vocm vid 0 -0.5
 rsp sinp inp 50
 rsn sinn inn 50
 
-xdut inp inn outp outn vocm ibias pd vdd 0 kasadcdriver
+xdut inp inn outp outn vocm ibias pd 0 vdd 0 kasadcdriver
 cloadp outp 0 2p
 cloadn outn 0 2p
 
