@@ -92,6 +92,8 @@ signoff: $(PYTHON)
 # one-off runs of the design review, recorded in doc/design_review.rst
 oneoff: r6-source
 	signoff sim benches/oneoff.toml r1_imbalance r2_low_start --corner $(CORNERS)
+	signoff sim benches/oneoff.toml r19_switch --corner ss_cold --samples 50
+	signoff sim benches/oneoff.toml r19_switch --corner $(CORNERS) --samples 0
 
 # The capacitance that the whole macro adds to the core's own nodes (the metal5 cover, the
 # ring, the top-level wiring), which the loop benches include: written from the two
@@ -112,7 +114,9 @@ r6-source: gds $(PYTHON)
 # crossing corners outside the locked four, recorded in doc/corner_crossings.md
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_cold,ss_cold_rc_low,ss_hot_rc_low,ff_hot_low_rc_high
 crossings: gds $(PYTHON)
-	signoff sim benches/crossings.toml det func dc step wake startup dm_loop cm_loop --corner $(CROSSINGS) --samples 0
+	signoff sim benches/crossings.toml det mode_change --corner $(CROSSINGS) --samples 0
+	signoff sim benches/crossings.toml func dc step wake startup dm_loop cm_loop --corner $(CROSSINGS) --samples 0 \
+		--at gain1=0,1
 
 # the layout plot in the README, drawn from the GDS by KLayout
 layout-png: gds

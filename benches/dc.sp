@@ -28,9 +28,9 @@ xdut inp inn outp outn vocm ibias pd gain1 vdd 0 kasadcdriver
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* The sweep runs to +-0.28 V so that a mismatch sample with 40 mV of output offset
-* still reaches +-1.0 V at both ends (+-0.26 V fell short in 5 of 400 samples). The
-* measurement judges only the points within +-1.0 V.
+* The sweep runs vid to +-0.28 V (times 4/gain at the pins) so that a mismatch sample with
+* 40 mV of output offset still reaches +-1.0 V at both ends (+-0.26 V fell short in 5 of 400
+* samples). The measurement judges only the points within +-1.0 V.
 * Every point falls back on gmin stepping while the common-mode loop is closed through
 * the error amplifier's transistors, so the sweep uses 10 mV steps to keep a run near
 * 10 s, and the measurement refuses a sweep with a dropped point.

@@ -14,7 +14,8 @@ vocm vocm 0 0.9
 vgain1 gain1 0 {gain1*vdd}
 xbias ibias vdd vsup 0 bench_ibias
 
-* inputs: 0, +1, -1, 0 V differential output, 50 Ohm per side, 5 ns edges
+* inputs: 0, +1, -1, 0 V differential output (vid times 4/gain at the pins), 50 Ohm per side,
+* 5 ns edges
 vid vid 0 pwl(0 0 4u 0 4.005u 0.25 6u 0.25 6.005u -0.25 8u -0.25 8.005u 0)
 einp sinp vocm vid 0 {2/gain}
 einn sinn vocm vid 0 {-2/gain}

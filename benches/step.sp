@@ -14,7 +14,8 @@ vocm vocm 0 0.9
 vgain1 gain1 0 {gain1*vdd}
 xbias ibias vdd vsup 0 bench_ibias
 
-* inputs: 0, +0.25, 0, -0.25 and 0 V differential, 5 ns edges at 5, 6, 7 and 8 us
+* inputs: 0, +1, 0, -1 and 0 V differential output (vid times 4/gain at the pins), 5 ns edges
+* at 5, 6, 7 and 8 us
 vid vid 0 pwl(0 0 5u 0 5.005u 0.25 6u 0.25 6.005u 0 7u 0 7.005u -0.25 8u -0.25 8.005u 0)
 einp sinp vocm vid 0 {2/gain}
 einn sinn vocm vid 0 {-2/gain}

@@ -14,7 +14,7 @@ vocm vocm 0 0.9
 vgain1 gain1 0 {gain1*vdd}
 xbias ibias vdd vsup 0 bench_ibias
 
-* inputs: 0.25 V differential, 50 Ohm per side
+* inputs: 1 V differential output (0.25 V at the pins at gain 4, 1 V at gain 1), 50 Ohm per side
 vid vid 0 0.25
 einp sinp vocm vid 0 {2/gain}
 einn sinn vocm vid 0 {-2/gain}

@@ -64,9 +64,38 @@ def test_sweep_short_of_full_scale_gives_no_figure(gain):
     assert figures(VID, gain * VID, np.full_like(VID, 0.9)) == []
 
 
-def run_cli(folder):
+def test_gain_error_against_the_nominal_gain_given():
+    assert as_dict(figures(VID, 1.005 * 4 * VID, np.full_like(VID, 0.9), 1.0))["gain_err_pct"] == pytest.approx(302)
+    wide = np.linspace(-1.04, 1.04, 261)
+    assert as_dict(figures(wide, 1.005 * wide, np.full_like(wide, 0.9), 1.0))["gain_err_pct"] == pytest.approx(0.5)
+    assert as_dict(figures(wide, 1.005 * wide, np.full_like(wide, 0.9), 4.0))["gain_err_pct"] == pytest.approx(74.875)
+
+
+def run_cli(folder, gain1=None):
+    env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
+    if gain1 is not None:
+        env["SIGNOFF_GAIN1"] = gain1
     return subprocess.run([sys.executable, "-m", "measure.linearity"], cwd=ROOT, capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+                          env=env)
+
+
+@pytest.mark.parametrize("gain1, gain", [(None, 4), ("0.0", 4), ("1.0", 1)])
+def test_cli_takes_the_gain_from_gain1(tmp_path, gain1, gain):
+    wide = VID * 4 / gain
+    columns = [wide, wide, wide, 1.01 * gain * wide, wide, np.full_like(wide, 0.9)]
+    np.savetxt(tmp_path / "dc.txt", np.column_stack(columns))
+    done = run_cli(tmp_path, gain1)
+    assert done.returncode == 0, done.stderr
+    assert "gain_err_pct = 1" in done.stdout
+
+
+@pytest.mark.parametrize("gain1", ["0.5", "high"])
+def test_cli_fails_on_a_gain1_setting_it_cannot_read(tmp_path, gain1):
+    columns = [VID, VID, VID, 4 * VID, VID, np.full_like(VID, 0.9)]
+    np.savetxt(tmp_path / "dc.txt", np.column_stack(columns))
+    done = run_cli(tmp_path, gain1)
+    assert done.returncode != 0
+    assert "gain_err_pct" not in done.stdout
 
 
 def test_cli_reads_a_good_file(tmp_path):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.settling import edge_starts, settling_time, step_settling, wake_settling, worst
+from measure.settling import edge_starts, mode_settling, settling_time, step_settling, wake_settling, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -179,6 +179,48 @@ def test_wake_never_settles():
     assert wake_settling(time, vod, pd) is None
 
 
+# mode change
+
+def mode_bench(taus, order=(1, -1)):
+    """gain1 toggles in 1 ns at 2 us and 5 us (rising first by default); the output moves
+    from 1.0 V to 0.25 V and back, each change one exponential 20 ns after its edge."""
+    time = np.arange(35001) * 0.2e-9
+    mode = np.zeros_like(time)
+    vod = np.full_like(time, 1.0)
+    level = 0.0 if order[0] > 0 else 1.8
+    mode += level
+    for edge, sign, tau in zip([2e-6, 5e-6], order, taus):
+        mode += sign * 1.8 * np.clip((time - edge) / 1e-9, 0.0, 1.0)
+        vod += exponential(time, edge + 20e-9, -0.75 * sign, tau)
+    return time, vod, mode
+
+
+def test_mode_change_known_answer():
+    time, vod, mode = mode_bench([30e-9, 45e-9])
+    assert mode_settling(time, vod, mode) == pytest.approx(
+        [20e-9 + tau * np.log(0.75 / BAND) for tau in (30e-9, 45e-9)], abs=0.05e-9)
+
+
+@pytest.mark.parametrize("taus", [[60e-9, 30e-9], [30e-9, 60e-9]])
+def test_mode_change_worst_either_order(taus):
+    time, vod, mode = mode_bench(taus)
+    assert worst(mode_settling(time, vod, mode)) == pytest.approx(20e-9 + 60e-9 * np.log(0.75 / BAND), abs=0.05e-9)
+
+
+def test_mode_change_needs_rising_then_falling():
+    time, vod, mode = mode_bench([30e-9, 30e-9], order=(-1, 1))
+    with pytest.raises(MeasureError):
+        mode_settling(time, vod, mode)
+
+
+def test_mode_change_that_never_settles():
+    time, vod, mode = mode_bench([30e-9, 30e-9])
+    vod = vod + 5e-3 * np.sin(2 * np.pi * 21.3e6 * time) * (time > 5e-6)
+    times = mode_settling(time, vod, mode)
+    assert times[0] == pytest.approx(20e-9 + 30e-9 * np.log(0.75 / BAND), abs=0.05e-9)
+    assert times[1] is None
+
+
 # command line
 
 def test_cli_step(tmp_path):
@@ -232,3 +274,18 @@ def test_cli_without_folder():
 
 def test_cli_unknown_mode(tmp_path):
     assert run_cli("ramp", tmp_path).returncode != 0
+
+
+def test_cli_mode_change(tmp_path):
+    time, vod, mode = mode_bench([30e-9, 45e-9])
+    write_wrdata(tmp_path / "mode_change.txt", time, vod, mode)
+    result = run_cli("mode_change", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "settle_ns") == pytest.approx((20e-9 + 45e-9 * np.log(0.75 / BAND)) * 1e9, abs=0.05)
+
+
+def test_cli_mode_change_garbled(tmp_path):
+    (tmp_path / "mode_change.txt").write_text((CASES / "settling_garbled.txt").read_text())
+    result = run_cli("mode_change", tmp_path)
+    assert result.returncode != 0
+    assert "settle_ns" not in result.stdout
