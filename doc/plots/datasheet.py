@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from measure.common import MeasureError, read_columns  # noqa: E402
-from measure.linearity import FULL_SCALE, GAIN, figures  # noqa: E402
+from measure.linearity import FULL_SCALE, figures  # noqa: E402
 from measure.settling import BAND, STEP_FINAL_SPAN, edge_starts, final_value, step_settling, wake_settling  # noqa: E402
 
 SIZE_IN = (6.4, 4.0)
@@ -25,6 +25,8 @@ DPI = 100
 MODEL_TOP_HZ = 100e3
 MODEL_STEMS = 64
 MODEL_LOWEST_DBC = -160
+# the step plot shows the gain-4 run
+GAIN = 4.0
 
 plt.rcParams.update({
     "font.size": 9,
@@ -41,8 +43,13 @@ class Run:
         self.corner = corner
         self.label = label
 
-    def file(self, bench, name):
-        return self.folder / "spec" / bench / self.corner / name
+    def file(self, bench, name, gain1=False):
+        if not gain1:
+            return self.folder / "spec" / bench / self.corner / name
+        found = sorted((self.folder / "spec" / bench).glob(f"{self.corner}_gain1_1*"))
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} gain-1 run folders of {bench} at {self.corner}, not one")
+        return found[0] / name
 
     def caption(self):
         return f"{self.corner} corner, {self.label or 'simulated in ' + shown(self.folder)}"
@@ -56,8 +63,9 @@ def shown(path):
         return str(path)
 
 
-def new_figure(rows=1, columns=1, **options):
-    return plt.subplots(rows, columns, figsize=SIZE_IN, dpi=DPI, **options)
+def new_figure(rows=1, columns=1, height=None, **options):
+    size = (SIZE_IN[0], height or SIZE_IN[1])
+    return plt.subplots(rows, columns, figsize=size, dpi=DPI, **options)
 
 
 def save(figure, caption, path):
@@ -95,11 +103,13 @@ def loop_crossing(freq, gain_db, phase_deg):
 
 def draw_loops(run, out):
     loops = [("differential", "dm_loop", "tab:blue"), ("common mode", "cm_loop", "tab:orange")]
-    figure, (gain_axes, phase_axes) = new_figure(2, 1, sharex=True)
+    figure, (gain_axes, phase_axes) = new_figure(2, 1, sharex=True, height=5.2)
 
     phases = []
-    for label, bench, color in loops:
-        freq, (gain_db, phase_deg) = read_columns(run.file(bench, f"{bench}.txt"), 2)
+    for (label, bench, color), (gain, gain1, style) in [(loop, mode) for mode in [(4, False, "-"), (1, True, "--")]
+                                                         for loop in loops]:
+        label = f"{label} at gain {gain}"
+        freq, (gain_db, phase_deg) = read_columns(run.file(bench, f"{bench}.txt", gain1), 2)
         if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
             raise MeasureError(f"{bench}.txt does not have a rising, positive frequency scale")
         phases.append(phase_deg)
@@ -110,12 +120,10 @@ def draw_loops(run, out):
         else:
             crossing_hz, margin = crossing
             legend = f"{label}, {crossing_hz / 1e6:.3g} MHz, margin {margin:.1f} deg"
-            for axes in (gain_axes, phase_axes):
-                axes.axvline(crossing_hz, color=color, linestyle=":", linewidth=1)
             gain_axes.plot(crossing_hz, 0, "o", color=color, markersize=4)
 
-        gain_axes.semilogx(freq, gain_db, color=color, label=legend)
-        phase_axes.semilogx(freq, phase_deg, color=color)
+        gain_axes.semilogx(freq, gain_db, color=color, linestyle=style, label=legend)
+        phase_axes.semilogx(freq, phase_deg, color=color, linestyle=style)
 
     # reference lines for the margin
     gain_axes.axhline(0, color="0.3", linewidth=0.8)
@@ -128,7 +136,7 @@ def draw_loops(run, out):
 
     gain_axes.set_title("Loop gain and phase")
     gain_axes.set_ylabel("gain (dB)")
-    gain_axes.legend(loc="lower left")
+    gain_axes.legend(loc="lower left", fontsize=7)
     phase_axes.set_ylabel("phase (deg)")
     phase_axes.set_xlabel("frequency (Hz)")
     phase_axes.set_xlim(freq[0], freq[-1])
