@@ -279,3 +279,39 @@ cover 12.5 % of the macro (5,012 um2 of cap_mim, read from the GDS with the klay
 array of 1.41 um strips, and outp and outn run as mirror images. The core's outline is
 191 um x 136 um, of which block outlines cover 58 % and devices 36 %
 (`python3 doc/fill.py build/gds/fda_core.gds fda_core` at 73a98e8).
+
+## Outputs held at vss at gain 1
+
+With the tapped strings in place and the first stage's old split (pair 30 uA per side, fixed
+share 30 uA, sinks 20 uA), `startup` at gain 1 left both outputs at vss after the clamp: it
+read 887.7 mV at tt, 890.4 mV at ss_cold and 882.7 mV at ss_hot, and 0.84 mV at ff_hot
+(`sim startup tt,ss_cold,ss_hot,ff_hot --at gain1=1 --schematic` at 9f47009 with the
+`fc_stage1` and `cs_stage2` of c33a003). With both outputs at vss the gain-1 tap sits at
+0.45 V, where the lvt pair carries almost nothing, and the fixed share then beats the sinks, so
+o1 stays high and the drivers hold the outputs down. `dm_loop` at gain 1 fell into the same
+state inside its AC runs and read -44.9 dB of loop gain at 1 kHz (`sim dm_loop tt --at
+gain1=1 --schematic` at c33a003 with the gain benches of 9f47009). The sinks now draw 35 uA and
+the fixed share 32 uA, between the sinks and the pair's 30 uA, with the controlled share at
+33 uA: `startup` reads 1.06 to 1.37 mV at both gains and all four corners (`sim startup
+tt,ss_cold,ss_hot,ff_hot --at gain1=0,1 --schematic` at 9f47009).
+
+## Gain-1 margin of 55 deg
+
+With the gain-4 compensation, the differential loop at gain 1 crossed at 24 to 31 MHz with
+55.1 to 57.4 deg of margin (`sim dm_loop tt,ss_cold,ss_hot,ff_hot --at gain1=0,1
+--schematic` at 9f47009 with the nulling resistors at l = 3). The nulling resistors went to
+l = 12, which puts the Miller zero in the left half plane near the gain-1 crossover: 74.1 to
+80.4 deg at gain 1 and 85.6 to 91.7 deg at gain 4 on the schematic, with at least 17 dB of
+gain margin (same command with l = 6, 9 and 12; l = 12 was kept). The Miller capacitors were
+left as they are, so the gain-4 step keeps its speed.
+
+## Model bandwidth 11 % off after the nulling resistor grew
+
+After the nulling resistors grew, the model bench's `model_bw` read 10.99 % at tt against its
+limit of 10 % (`sim model tt --schematic` at 9f47009 before the change below). The loop-gain
+fit up to 300 MHz settled on two equal poles near 400 MHz and a right-half-plane zero, which
+the longer resistor's zero and the poles above it do not have, and missed the loop near its
+crossover. The fit now stops at 50 MHz, about four times the gain-4 crossover, which is the band
+that sets the closed-loop bandwidth: 0.35 to 3.17 % over the four corners (`sim model
+tt,ss_cold,ss_hot,ff_hot --schematic` at 9f47009). The model's own rebuild as a two-stage
+macromodel is separate work.
