@@ -19,8 +19,8 @@ XMF2 fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=6
 * 33 uA each at cmc = diode level of the error amplifier; 3.3 kOhm degeneration (three units in
 * parallel) cuts the share's transconductance for the common-mode loop's crossover.
 * Short L for its lower threshold, which leaves cmc room above the error amplifier's pair at ss -40 C.
-XMC1 fp cmc sp1 vdd sky130_fd_pr__pfet_01v8 w=33 l=0.2 nf=3 ad=9.57 as=9.57 pd=67.74 ps=67.74
-XMC2 fn cmc sp2 vdd sky130_fd_pr__pfet_01v8 w=33 l=0.2 nf=3 ad=9.57 as=9.57 pd=67.74 ps=67.74
+XMC1 fp cmc sp1 vdd sky130_fd_pr__pfet_01v8 w=33 l=0.2 nf=4 ad=9.57 as=9.57 pd=68.32 ps=68.32
+XMC2 fn cmc sp2 vdd sky130_fd_pr__pfet_01v8 w=33 l=0.2 nf=4 ad=9.57 as=9.57 pd=68.32 ps=68.32
 XRS1A vdd sp1 vss sky130_fd_pr__res_high_po_1p41 l=42.3
 XRS1B vdd sp1 vss sky130_fd_pr__res_high_po_1p41 l=42.3
 XRS1C vdd sp1 vss sky130_fd_pr__res_high_po_1p41 l=42.3

@@ -192,9 +192,11 @@ proc draw_fb_network {} {
 
 # fc_stage1: folded cascode first stage
 
-# Heights are given as d, the distance from the centre line y = 17. The p half
-# (fp, o1p) is drawn above it, and the n half is its reflection.
-set stage1_centre 17.0
+# Heights are given as d, the distance from the centre line y = 22.2. The p
+# half (fp, o1p) is drawn above it, and the n half is its reflection. The vss
+# rails run along the top and bottom edges, d = 20.2 to 22.2.
+set stage1_centre 22.2
+set stage1_edge 22.2
 set stage1_side 1
 
 proc stage1_y {d} {
@@ -251,26 +253,26 @@ proc stage1_half {side} {
     set index [expr {$side > 0 ? 1 : 2}]
 
     # top sources, controlled share and cascode
-    stage1_device XMF$index sky130_fd_pr__pfet_01v8 21.2 1.5 0 w 5 l 0.5 nf 6 guard 0
-    stage1_device XMC$index sky130_fd_pr__pfet_01v8 27.7 1.5 0 w 5 l 0.2 nf 4 guard 0
+    stage1_device XMF$index sky130_fd_pr__pfet_01v8 21.2 1.5 0 w 8 l 0.5 nf 4 guard 0
+    stage1_device XMC$index sky130_fd_pr__pfet_01v8 27.7 1.5 0 w 8.25 l 0.2 nf 4 guard 0
     stage1_device XMP$index sky130_fd_pr__pfet_01v8 31.4 1.5 0 w 5 l 0.2 nf 4 guard 0
 
     # gate bars, joined round the outside where contacts alternate
-    stage1_rect metal1 20.45 1.565 26.1 1.795
+    stage1_rect metal1 20.45 1.565 24.52 1.795
     stage1_via metal1 metal3 20.7 1.68
-    foreach {link right} {26.9 29.89 30.6 33.59} {
+    foreach {link right top} {26.9 29.89 10.455 30.6 33.59 7.205} {
         stage1_rect metal1 $link 1.565 $right 1.795
-        stage1_rect metal1 $link 7.205 $right 7.435
-        stage1_rect metal1 $link 1.565 [expr {$link + 0.5}] 7.435
+        stage1_rect metal1 $link $top $right [expr {$top + 0.23}]
+        stage1_rect metal1 $link 1.565 [expr {$link + 0.5}] [expr {$top + 0.23}]
         stage1_via metal1 metal3 [expr {$link + 0.25}] 1.68
     }
 
     # vdd on the top sources
-    for {set k 0} {$k <= 6} {incr k} {
+    for {set k 0} {$k <= 4} {incr k} {
         set x [expr {21.525 + 0.79 * $k}]
         stage1_cut $x [expr {$k % 2 ? 3.5 : 2.5}]
     }
-    stage1_rect metal2 21.395 0 26.395 2.66
+    stage1_rect metal2 21.395 0 24.815 2.66
 
     # fold node, from the pair drains to the cascode source
     set drains [expr {$side > 0 ? {10.315 15.055} : {11.895 13.475}}]
@@ -283,21 +285,21 @@ proc stage1_half {side} {
 
     # degeneration node up to the resistors
     foreach x {28.025 29.005 29.985} {
-        stage1_cut $x 6.7
+        stage1_cut $x 9.5
     }
-    stage1_rect metal2 27.895 6.54 30.115 7.8
-    stage1_rect metal2 2.3 7.4 30.115 7.8
-    stage1_rect metal2 2.3 7.4 2.9 9.06
-    stage1_cut 2.6 8.9
+    stage1_rect metal2 27.895 9.34 30.115 11.05
+    stage1_rect metal2 2.3 10.65 30.115 11.05
+    stage1_rect metal2 2.3 10.65 2.9 12.36
+    stage1_cut 2.6 12.2
 
-    # degeneration resistors, two in parallel, vdd end fed round the sinks
-    stage1_device XRS$index sky130_fd_pr__res_high_po_1p41 1.5 8.4 1 l 42.3 nx 2 guard 0
-    stage1_rect metal1 1.53 8.45 3.635 11.65
-    stage1_rect metal1 45.825 8.45 47.93 11.65
-    stage1_cut 46.9 8.9
-    stage1_rect metal2 46.5 8.74 47.3 14.2
-    stage1_rect metal2 35.1 13.8 47.3 14.2
-    stage1_rect metal2 35.1 0 35.5 14.2
+    # degeneration resistors, three in parallel, vdd end fed round the sinks
+    stage1_device XRS$index sky130_fd_pr__res_high_po_1p41 1.5 11.7 1 l 42.3 nx 3 guard 0
+    stage1_rect metal1 1.53 11.75 3.635 16.84
+    stage1_rect metal1 45.825 11.75 47.93 16.84
+    stage1_cut 46.9 12.2
+    stage1_rect metal2 46.5 12.04 47.3 19.4
+    stage1_rect metal2 35.1 19.0 47.3 19.4
+    stage1_rect metal2 35.1 0 35.5 19.4
 
     # Output, cascode drain to sink cascode drain. It passes the vbn and vdd
     # columns on metal3.
@@ -318,7 +320,7 @@ proc stage1_half {side} {
     pin $output metal2 48.5 [expr {min($ya, $yb)}] 49.5 [expr {max($ya, $yb)}]
 
     # sink cascode, gate towards the centre line
-    stage1_device XMN$index sky130_fd_pr__nfet_01v8 46.2 0.3 0 w 5 l 0.5 nf 2 guard 0 topc 0 botc 1
+    stage1_device XMN$index sky130_fd_pr__nfet_01v8 46.2 0.3 0 w 8.75 l 0.5 nf 2 guard 0 topc 0 botc 1
 
     # Sink drain to the cascode source: np on the outer sink fingers, nn on
     # the inner ones. Both straps run the full length to load them alike.
@@ -329,11 +331,11 @@ proc stage1_half {side} {
     stage1_rect metal2 36.015 2.3 48.055 2.7
 
     # vss rail
-    stage1_rect metal1 0 15.0 49.5 17.0
-    stage1_rect metal2 0 15.0 49.5 17.0
-    stage1_rect via1 0.2 15.2 49.3 16.8
-    set ya [stage1_y 15.6]
-    set yb [stage1_y 16.4]
+    stage1_rect metal1 0 20.2 49.5 22.2
+    stage1_rect metal2 0 20.2 49.5 22.2
+    stage1_rect via1 0.2 20.4 49.3 22.0
+    set ya [stage1_y 20.8]
+    set yb [stage1_y 21.6]
     stage1_tap psub 0.3 [expr {min($ya, $yb)}] 49.2 [expr {max($ya, $yb)}]
 }
 
@@ -345,26 +347,27 @@ proc stage1_ring {x1 y1 x2 y2} {
 }
 
 proc draw_fc_stage1 {} {
-    global stage1_side
+    global stage1_side stage1_edge
     stage1_half 1
     stage1_half -1
     set stage1_side 1
+    set top [expr {2 * $stage1_edge}]
 
     # vdd rail over the n-tap, one well for both halves
-    rect nwell 21.0 9.5 34.2 24.5
-    stage1_tap nsub 21.2 16.6 34.0 17.4
-    rect metal1 20.5 16.0 34.2 18.0
-    rect metal2 18.0 16.0 35.5 18.0
-    rect via1 20.7 16.2 34.0 17.8
+    stage1_rect nwell 21.0 -10.75 34.2 10.75
+    stage1_tap nsub 21.2 [stage1_y -0.4] 34.0 [stage1_y 0.4]
+    stage1_rect metal1 20.5 -1.0 34.2 1.0
+    stage1_rect metal2 18.0 -1.0 35.5 1.0
+    stage1_rect via1 20.7 -0.8 34.0 0.8
 
     # substrate tap down the left edge
-    stage1_tap psub 0.35 0.6 0.95 33.4
-    rect metal1 0.2 0 1.1 34.0
+    stage1_tap psub 0.35 0.6 0.95 [expr {$top - 0.6}]
+    rect metal1 0.2 0 1.1 $top
 
     # tap ring round the pair and the tail, closed by the left-edge tap
-    stage1_ring 0.35 23.3 18.9 23.9
-    stage1_ring 0.35 10.1 18.9 10.7
-    stage1_ring 18.3 10.1 18.9 23.9
+    stage1_ring 0.35 [stage1_y 6.3] 18.9 [stage1_y 6.9]
+    stage1_ring 0.35 [stage1_y -6.9] 18.9 [stage1_y -6.3]
+    stage1_ring 18.3 [stage1_y -6.9] 18.9 [stage1_y 6.9]
 
     # power-down pull on the tail
     stage1_device XMPD sky130_fd_pr__nfet_01v8 1.25 -0.63 0 w 1 l 0.15 nf 1 guard 0 botc 0
@@ -378,8 +381,8 @@ proc draw_fc_stage1 {} {
     stage1_rect metal1 2.57 5.16 6.11 5.39
     stage1_rect metal1 4.09 5.16 4.59 6.0
     stage1_via metal1 metal3 4.34 5.75
-    stage1_tap psub 6.76 14.2 7.36 19.8
-    rect metal1 6.76 14.2 7.36 19.8
+    stage1_tap psub 6.76 [stage1_y -2.8] 7.36 [stage1_y 2.8]
+    stage1_rect metal1 6.76 -2.8 7.36 2.8
     foreach d {2.5 -2.5} {
         foreach x {0.65 3.695 6.275 7.06} {
             stage1_cut $x $d
@@ -405,49 +408,49 @@ proc draw_fc_stage1 {} {
         stage1_cut [expr {$x + 0.625}] 4.5
     }
     stage1_rect metal2 0 4.3 15.185 4.7
-    pin vip metal2 0 21.0 1.0 22.0
+    pin vip metal2 0 [stage1_y 4.0] 1.0 [stage1_y 5.0]
     stage1_rect metal1 11.27 -4.75 14.1 -2.66
     stage1_cut 12.685 -4.5
     stage1_rect metal2 0 -4.7 15.185 -4.3
-    pin vin metal2 0 12.0 1.0 13.0
+    pin vin metal2 0 [stage1_y -5.0] 1.0 [stage1_y -4.0]
 
     # Current sinks, XMS1 and XMS2 in one diffusion A B B A: np on the outer
     # fingers, nn in the middle, vss between. Gates on top only, so the vss
     # fingers leave downwards on metal1.
-    stage1_device XMS12 sky130_fd_pr__nfet_01v8 36.0 -3.81 0 w 7.05 l 2 nf 4 guard 0 topc 1 botc 0
-    stage1_rect metal1 34.35 3.53 45.14 3.76
-    stage1_via metal1 metal2 34.6 3.645
+    stage1_device XMS12 sky130_fd_pr__nfet_01v8 36.0 -6.46 0 w 12.35 l 2 nf 4 guard 0 topc 1 botc 0
+    stage1_rect metal1 34.35 6.18 45.14 6.41
+    stage1_via metal1 metal2 34.6 6.295
     foreach x {38.435 43.015} {
-        stage1_rect metal1 [expr {$x - 0.115}] -4.6 [expr {$x + 0.115}] -3.6
+        stage1_rect metal1 [expr {$x - 0.115}] -7.25 [expr {$x + 0.115}] -6.25
     }
-    stage1_rect metal1 36.0 -5.5 45.45 -4.3
-    stage1_tap psub 36.0 [stage1_y -5.5] 45.45 [stage1_y -4.9]
-    stage1_rect metal1 40.6 -15.0 40.85 -4.3
+    stage1_rect metal1 36.0 -8.15 45.45 -6.95
+    stage1_tap psub 36.0 [stage1_y -8.15] 45.45 [stage1_y -7.55]
+    stage1_rect metal1 40.6 -20.2 40.85 -6.95
 
     # sink cascode gates joined across the centre line
     stage1_rect metal1 46.51 -0.58 49.5 0.58
-    pin vcn metal1 48.5 16.5 49.5 17.5
+    pin vcn metal1 48.5 [stage1_y -0.5] 49.5 [stage1_y 0.5]
 
     # vbn: tail gate up to the edge pad, and along the top to the sink gates
-    stage1_rect metal2 34.45 3.645 34.75 12.8
-    stage1_rect metal2 4.09 12.4 34.75 12.8
-    stage1_via metal2 metal3 4.34 12.6
+    stage1_rect metal2 34.45 6.295 34.75 18.0
+    stage1_rect metal2 4.09 17.6 34.75 18.0
+    stage1_via metal2 metal3 4.34 17.8
 
     # bias lines to the edge pads
-    rect metal3 1.415 18.5 1.815 34.0
-    rect metal3 4.14 22.5 4.54 34.0
-    rect metal3 20.5 15.02 20.9 34.0
-    rect metal3 26.95 0 27.35 18.98
-    rect metal3 30.65 15.02 31.05 34.0
-    pin pd metal3 1.115 33.0 2.115 34.0
-    pin vbn metal3 3.84 33.0 4.84 34.0
-    pin vbp metal3 20.2 33.0 21.2 34.0
-    pin vcp metal3 30.35 33.0 31.35 34.0
+    stage1_rect metal3 1.415 1.5 1.815 $stage1_edge
+    stage1_rect metal3 4.14 5.5 4.54 $stage1_edge
+    stage1_rect metal3 20.5 -1.98 20.9 $stage1_edge
+    stage1_rect metal3 26.95 -$stage1_edge 27.35 1.98
+    stage1_rect metal3 30.65 -1.98 31.05 $stage1_edge
+    pin pd metal3 1.115 [expr {$top - 1.0}] 2.115 $top
+    pin vbn metal3 3.84 [expr {$top - 1.0}] 4.84 $top
+    pin vbp metal3 20.2 [expr {$top - 1.0}] 21.2 $top
+    pin vcp metal3 30.35 [expr {$top - 1.0}] 31.35 $top
     pin cmc metal3 26.65 0 27.65 1.0
 
     # supply pins
-    pin vdd metal2 33.5 16.0 35.5 18.0
-    pin vss metal2 0 32.0 2.0 34.0
+    pin vdd metal2 33.5 [stage1_y -1.0] 35.5 [stage1_y 1.0]
+    pin vss metal2 0 [expr {$top - 2.0}] 2.0 $top
     pin vss metal2 0 0 2.0 2.0
 }
 
@@ -511,8 +514,9 @@ proc stage2_half {side input output} {
     stage2_via metal2 metal3 7.2 37.6
     stage2_rect metal3 6.9 37.1 7.6 38.1
 
-    # nulling resistor, ring tied down to the vss rail
-    stage2_device RZ$index sky130_fd_pr__res_high_po_1p41 4.4 48.4 l 3 viagr 100
+    # Nulling resistor, its ring abutting the driver's and tied down to the vss
+    # rail. Its far end runs under the vdd rail's cut-back end.
+    stage2_device RZ$index sky130_fd_pr__res_high_po_1p41 4.4 52.045 l 12 viagr 100
     stage2_rect metal1 5.45 32.0 5.785 44.5
 
     # power-down switch
@@ -533,7 +537,8 @@ proc stage2_half {side input output} {
 
     # Miller capacitor, top plate on the resistor
     stage2_device CC$index sky130_fd_pr__cap_mim_m3_1 20.93 45.8 w 25 l 25
-    stage2_via metal1 metal4 4.4 50.9
+    stage2_via metal1 metal4 4.4 59.0
+    stage2_rect metal4 4.05 50.2 4.75 59.35
     stage2_rect metal4 4.05 50.2 8.6 51.6
 
     # load
@@ -575,8 +580,8 @@ proc draw_cs_stage2 {} {
 
     # rails and the vdd column
     pin vss metal1 0 29.0 60.0 32.0
-    pin vdd metal1 0 58.0 60.0 61.0
-    pin vdd metal1 0 0 60.0 3.0
+    pin vdd metal1 6.0 58.0 60.0 61.0
+    pin vdd metal1 6.0 0 60.0 3.0
     rect metal3 41.5 1.0 42.7 60.0
     via metal1 metal3 42.1 59.5
     via metal1 metal3 42.1 1.5
@@ -1205,7 +1210,7 @@ proc draw_fda_core {} {
     # ends reach the right edge directly. The error amplifier and the detector
     # lie above, the error amplifier over stage 1 so that cmc drops straight
     # in, and the detector beside it so that sense is a short wire.
-    place fc_stage1 8.0 25.5 upsidedown
+    place fc_stage1 8.0 20.3 upsidedown
     place cs_stage2 62.5 12.0 upsidedown
     place fb_network 127.5 29.565 upsidedown
     place cm_erramp 3.5 80.0 upsidedown
@@ -1284,9 +1289,9 @@ proc draw_fda_core {} {
     via metal2 metal3 106.6 103.5
 
     # cmc leaves the error amplifier's lower edge and drops into stage 1
-    vwire metal3 60.0 80.2 60.5 0.4
-    hwire metal3 34.95 60.2 60.5 0.4
-    vwire metal3 35.15 60.5 59.0 0.4
+    vwire metal3 60.0 80.2 65.5 0.4
+    hwire metal3 34.95 60.2 65.5 0.4
+    vwire metal3 35.15 65.5 64.2 0.4
 
     # Error amplifier bias pins out into the gap, then down over stage 2
     # between its Miller capacitors and its loads to the bottom edge
@@ -1344,7 +1349,7 @@ proc draw_fda_core {} {
 
     # stage 1 bias pads straight down to the bottom edge
     foreach {name x} {pd 9.615 vbn 12.34 vbp 28.7 vcp 38.85} {
-        vwire metal3 $x 26.0 0 0.4
+        vwire metal3 $x 20.8 0 0.4
         pin $name metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0
     }
     hwire metal1 57.2 58.6 42.5 0.6
@@ -1366,7 +1371,7 @@ proc draw_fda_core {} {
     pin vss metal4 0.3 0 2.3 136.0
     rect metal1 0 0 191.0 2.0
     via metal1 metal4 1.3 1.0
-    foreach y {26.5 58.5} {
+    foreach y {21.3 63.7} {
         hwire metal1 0.8 9.1 $y 1.0
         via metal1 metal4 1.3 $y
     }
