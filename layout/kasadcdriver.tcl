@@ -107,7 +107,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# fb_network: Rin and Rf units in one common-centroid array
+# fb_network: both tapped strings in one common-centroid array, with the gain switches
 
 # A metal1 stub along y = row, from x1 to a via1 at x2.
 proc fb_network_stub {x1 x2 y} {
@@ -128,66 +128,197 @@ proc strip_array_edges {left right bottom width dummies half tap_pitch} {
     }
 }
 
-proc draw_fb_network {} {
-    set width 58.25
-    set height 25.6
-    set left 3.3
-    set bottom 0.735
-    set length 48.12
-    set right [expr {$left + $length}]
-    set pitch 1.89
-    for {set row 0} {$row < 12} {incr row} {
-        set y($row) [expr {$bottom + 1.535 + $row * $pitch}]
+# Heights are given in the p half, below the centre line. The n half is drawn
+# from the same numbers, reflected about that line.
+set fb_height 44.23
+set fb_side 1
+
+proc fb_y {y} {
+    global fb_height fb_side
+    if {$fb_side > 0} {
+        return $y
     }
+    return [expr {$fb_height - $y}]
+}
 
-    # Array, bottom to top: D Rfp Rfn Rfp Rfn Rinp Rinn Rfp Rfn Rfp Rfn D
-    device_at units sky130_fd_pr__res_high_po_1p41 $left $bottom {{clockwise 90}} \
-        w 1.41 l 42.3 nx 12 guard 1
+proc fb_rect {layer x1 y1 x2 y2} {
+    set ya [fb_y $y1]
+    set yb [fb_y $y2]
+    rect $layer $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
+}
 
-    # Contact centres on the two ends
+proc fb_via {from to x y} {
+    via $from $to $x [fb_y $y]
+}
+
+proc fb_stub {x1 x2 y} {
+    fb_network_stub $x1 $x2 [fb_y $y]
+}
+
+# Unit u of the array (0 to 19, dummies outside) lies along this height.
+proc fb_row {u} {
+    return [expr {4.16 + 1.89 * $u}]
+}
+
+# A metal2 column at x joining the stubs of the given units, from the contacts at x_contact
+proc fb_column {x x_contact units} {
+    set heights [lsort -real [lmap u $units {fb_row $u}]]
+    fb_rect metal2 [expr {$x - 0.25}] [lindex $heights 0] [expr {$x + 0.25}] [lindex $heights end]
+    foreach y $heights {
+        fb_stub $x_contact $x $y
+    }
+}
+
+# A switch turned on its side, its diffusion along x from x + 1.05 and its gate
+# contact at the west end: placed with its lower edge at y in the p half.
+proc fb_switch {name generator x y height args} {
+    global fb_side
+    if {$fb_side < 0} {
+        set y [expr {[fb_y $y] - $height}]
+    }
+    device_at $name $generator $x $y {{clockwise 90}} {*}$args
+}
+
+proc fb_network_half {side left right width} {
+    global fb_side
+    set fb_side $side
     set west [expr {$left + 1.9}]
     set east [expr {$right - 1.9}]
+    set n [expr {$side > 0 ? "P" : "N"}]
+    set pair [expr {$side > 0 ? "p" : "n"}]
 
-    strip_array_edges $left $right $bottom $width [list $y(0) $y(11)] 0.5 2.0
-
-    # West columns: fp1, fp3 on one track and fn1, fn3 on the other
-    set track_p 1.8
-    set track_n 2.6
-    foreach {track first second} [list $track_p 1 3 $track_p 7 9 $track_n 2 4 $track_n 8 10] {
-        fb_network_stub $west $track $y($first)
-        fb_network_stub $west $track $y($second)
-        rect metal2 [expr {$track - 0.25}] $y($first) [expr {$track + 0.25}] $y($second)
+    # Gain switches, outermost first. The sources face the centre line on
+    # metal2 at x = 4.4, the taps leave at 9.6 (gain 4) and 10.6 (gain 1).
+    set g1 1.8
+    set g1b 1.1
+    set x 2.4
+    foreach {name generator l y height gate tap top} [list \
+        XS1N$n sky130_fd_pr__nfet_01v8_lvt 0.15 8.0 2.11 $g1 10.6 1.275 \
+        XS4N$n sky130_fd_pr__nfet_01v8_lvt 0.15 10.41 2.11 $g1b 9.6 1.275 \
+        XS4P$n sky130_fd_pr__pfet_01v8_lvt 0.35 13.4 2.31 $g1 9.6 1.475 \
+        XS1P$n sky130_fd_pr__pfet_01v8_lvt 0.35 16.01 2.31 $g1b 10.6 1.475] {
+        fb_switch $name $generator $x $y $height w 8 l $l nf 1 guard 1 topc 0 botc 1 viagt 100
+        set gate_y [expr {$y + $height / 2.0}]
+        fb_rect metal1 [expr {$gate - 0.25}] [expr {$gate_y - 0.145}] [expr {$x + 0.89}] [expr {$gate_y + 0.145}]
+        fb_via metal1 metal2 $gate $gate_y
+        stripe_cut [expr {$x + 2.0}] [fb_y [expr {$y + 0.835}]]
+        stripe_cut $tap [fb_y [expr {$y + $top}]]
     }
 
-    # Inputs
-    fb_network_stub $west 0.6 $y(5)
-    fb_network_stub $west 0.6 $y(6)
-    pin inp metal2 0 [expr {$y(5) - 0.6}] 1.2 [expr {$y(5) + 0.6}]
-    pin inn metal2 0 [expr {$y(6) - 0.6}] 1.2 [expr {$y(6) + 0.6}]
+    # ring ties: the NMOS rings down to the vss rail, the PMOS rings to the centre line
+    fb_rect metal1 11.81 1.0 12.04 12.23
+    fb_rect metal1 11.86 13.69 12.09 22.115
 
-    # East columns: fp2, fn2, sp, sn. The Rfn string runs from row 10 down,
-    # so the array's connections are the mirror image of each other about its
-    # centre line, p for n.
-    set columns [list 52.2 {3 7} 53.0 {4 8} 53.8 {5 9} 54.6 {2 6}]
-    foreach {track rows} $columns {
-        foreach row $rows {
-            fb_network_stub $east $track $y($row)
-        }
+    # Source column, out to the west edge between the NMOS and PMOS pairs
+    fb_rect metal2 4.25 8.835 4.55 16.845
+    fb_via metal2 metal3 4.4 12.96
+    fb_rect metal3 0 12.66 4.7 13.26
+    set ya [fb_y 12.66]
+    set yb [fb_y 13.26]
+    pin s$pair metal3 0 [expr {min($ya, $yb)}] 1.0 [expr {max($ya, $yb)}]
+
+    # Tap columns over the switches, each on metal3 to its string column
+    set column_tap [expr {$left - 0.7}]
+    set column_jump [expr {$left - 1.5}]
+    foreach {x y1 y2 link} {9.6 11.685 14.875 12.96 10.6 9.275 17.485 16.5} {
+        fb_rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        fb_via metal2 metal3 $x $link
+        fb_rect metal3 [expr {$x - 0.3}] [expr {$link - 0.2}] [expr {$column_tap + 0.3}] [expr {$link + 0.2}]
+        fb_via metal2 metal3 $column_tap $link
     }
-    rect metal2 51.95 $y(3) 52.45 $y(7)
-    rect metal2 52.75 $y(4) 53.25 $y(8)
 
-    # summing nodes, sp out the top edge and sn out the bottom
-    rect metal2 53.55 [expr {$y(5) - 0.25}] 54.05 $height
-    pin sp metal2 53.3 [expr {$height - 1.0}] 54.3 $height
-    rect metal2 54.35 0 54.85 [expr {$y(6) + 0.25}]
-    pin sn metal2 54.1 0 55.1 1.0
+    # The p string runs from inp to outn over units 9 5 3 1 6 8 12 15 19 17,
+    # and the n string over their mirror images, so each averages to the
+    # centre line. Both taps lie in the string's own half.
+    # West: tp4 (units 5, 3) and tp1 (6, 8) on the inner column with the last
+    # link, unit 1's end and the link of units 12 and 15 on the outer one
+    fb_column $column_tap $west {5 3}
+    fb_column $column_tap $west {6 8}
+    fb_column $column_tap $west {19 17}
+    fb_column $column_jump $west {12 15}
+    fb_rect metal2 [expr {$column_jump - 0.25}] [fb_row 1] [expr {$column_jump + 0.25}] [fb_row 3]
+    fb_stub $west $column_jump [fb_row 1]
 
-    # outputs out the east edge, outp level with row 10 and outn with row 1
-    foreach {name row} {outp 10 outn 1} {
-        fb_network_stub $east 57.2 $y($row)
-        pin $name metal2 57.05 [expr {$y($row) - 0.6}] $width [expr {$y($row) + 0.6}]
+    # east links
+    foreach {x units} [list [expr {$right + 0.78}] {9 5} [expr {$right + 0.78}] {15 19} \
+                          [expr {$right + 1.58}] {1 6}] {
+        fb_column $x $east $units
     }
+    # Units 8 and 12 are linked across the centre line, so the p and n links
+    # overlap and take neighbouring columns.
+    fb_column [expr {$right + ($side > 0 ? 2.38 : 1.58)}] $east {8 12}
+
+    # Unit 3 ends on the east side and unit 1, next in the string, starts on
+    # the west: the link crosses the array on metal3 along unit 3.
+    set jump_x [expr {$right + 3.18}]
+    set jump_y [fb_row 3]
+    fb_stub $east $jump_x $jump_y
+    fb_via metal2 metal3 $jump_x $jump_y
+    fb_rect metal3 [expr {$column_jump - 0.25}] [expr {$jump_y - 0.2}] [expr {$jump_x + 0.3}] [expr {$jump_y + 0.2}]
+    fb_via metal2 metal3 $column_jump $jump_y
+
+    # input on metal3 along the centre band, output out the east edge
+    set y [fb_row 9]
+    fb_stub $west 12.6 $y
+    fb_via metal2 metal3 12.6 $y
+    fb_rect metal3 0 [expr {$y - 0.25}] 12.9 [expr {$y + 0.25}]
+    set ya [fb_y [expr {$y - 0.25}]]
+    set yb [fb_y [expr {$y + 0.25}]]
+    pin in$pair metal3 0 [expr {min($ya, $yb)}] 1.0 [expr {max($ya, $yb)}]
+    set output [expr {$side > 0 ? "outn" : "outp"}]
+    set y [fb_y [fb_row 17]]
+    fb_network_stub $east [expr {$right + 3.98}] $y
+    pin $output metal2 [expr {$right + 3.83}] [expr {$y - 0.6}] $width [expr {$y + 0.6}]
+}
+
+proc draw_fb_network {} {
+    global fb_height fb_side
+    set left 14.9
+    set bottom 0.735
+    set right [expr {$left + 26.97}]
+    set width [expr {$right + 5.0}]
+    set centre [expr {$fb_height / 2.0}]
+
+    # Array, bottom to top: D N P N P N P P N P P N N P N N P N P N P D
+    device_at units sky130_fd_pr__res_high_po_1p41 $left $bottom {{clockwise 90}} \
+        w 1.41 l 21.15 nx 22 guard 1
+    strip_array_edges $left $right $bottom $width [list 2.27 [expr {$fb_height - 2.27}]] 0.5 2.0
+    pin vss metal1 0 [expr {$fb_height - 2.0}] $width $fb_height
+    for {set x [expr {$left + 1.0}]} {$x < $right - 0.9} {set x [expr {$x + 2.0}]} {
+        via li metal1 $x [expr {$fb_height - $bottom - 0.265}]
+    }
+
+    fb_network_half 1 $left $right $width
+    fb_network_half -1 $left $right $width
+    set fb_side 1
+
+    # one well over the PMOS switches of both halves
+    rect nwell 2.2 13.2 12.5 [expr {$fb_height - 13.2}]
+
+    # Switch drivers under the p switches. gain1 comes up from the bottom edge,
+    # so it meets none of the taps or the summing node.
+    lassign [bias_inverter XIN1 XIP1 1 3.5 2.675 6.075] output1 input1
+    lassign [bias_inverter XIN2 XIP2 1 7.9 2.675 6.075] output2 input2
+    rect nwell 1.06 5.02 9.3 7.13
+    via metal1 metal3 $input1 3.55
+    rect metal3 [expr {$input1 - 0.2}] 0 [expr {$input1 + 0.2}] 3.55
+    pin gain1 metal3 [expr {$input1 - 0.2}] 0 [expr {$input1 + 0.2}] 1.0
+
+    # g1b and g1 up the west side to the gates of both halves
+    rect metal2 0.9 4.1 1.3 [expr {$fb_height - 4.1}]
+    rect metal2 1.6 4.8 2.0 [expr {$fb_height - 4.8}]
+    rect metal2 0.9 4.1 [expr {$input2 + 0.25}] 4.5
+    via metal1 metal2 $output1 4.3
+    via metal1 metal2 $input2 4.3
+    rect metal2 1.6 4.8 [expr {$output2 + 0.25}] 5.2
+    via metal1 metal2 $output2 5.0
+
+    # vdd: the drivers' rail up the west edge to the centre line, where the
+    # switch wells join it and it rises to the core's metal4
+    rect metal1 0.1 6.6 9.01 7.1
+    rect metal1 0.1 6.6 0.6 [expr {$fb_height - 6.6}]
+    pin vdd metal1 0.1 [expr {$centre - 0.3}] 12.09 [expr {$centre + 0.3}]
+    via metal1 metal4 8.0 $centre
 }
 
 # fc_stage1: folded cascode first stage
@@ -1200,14 +1331,14 @@ proc vwire {layer x y1 y2 w} {
 
 proc draw_fda_core {} {
     # The signal path runs along the centre line y = 42.5: stage 1, stage 2
-    # and the feedback array, all turned upside down so that the p side lies
-    # below the line. The feedback array sits beside stage 2, so its output
-    # ends reach the right edge directly. The error amplifier and the detector
-    # lie above, the error amplifier over stage 1 so that cmc drops straight
-    # in, and the detector beside it so that sense is a short wire.
+    # and the feedback array, with the p side below the line. The feedback
+    # array sits beside stage 2, so its output ends reach the right edge
+    # directly. The error amplifier and the detector lie above, the error
+    # amplifier over stage 1 so that cmc drops straight in, and the detector
+    # beside it so that sense is a short wire.
     place fc_stage1 8.0 25.5 upsidedown
     place cs_stage2 62.5 12.0 upsidedown
-    place fb_network 127.5 29.565 upsidedown
+    place fb_network 127.5 20.385
     place cm_erramp 3.5 80.0 upsidedown
     place cm_detector 106.0 83.3 sideways
     lassign [outline_of cm_detector] x1 y1 x2 y2
@@ -1220,10 +1351,10 @@ proc draw_fda_core {} {
 
     # Summing nodes: sp along the bottom channel and sn along the top one,
     # mirror images of each other, each between a vss shield and stage 2's
-    # vdd rail.
-    foreach {from channel to x} {181.3 8.5 38.0 181.3 182.1 76.5 47.0 182.1} {
-        set end [expr {$from == 181.3 ? 30.065 : 54.665}]
-        via metal2 metal3 $x $end
+    # vdd rail. They leave the switches at the feedback array's west edge.
+    foreach {end channel to} {33.345 8.5 38.0 51.655 76.5 47.0} {
+        set x 127.0
+        hwire metal3 [expr {$x - 0.3}] 128.5 $end 0.6
         vwire metal3 $x $end $channel 0.6
         via metal2 metal3 $x $channel
         hwire metal2 5.0 [expr {$x + 0.3}] $channel 0.6
@@ -1233,21 +1364,26 @@ proc draw_fda_core {} {
         hwire metal2 4.7 8.5 $to 0.6
     }
 
-    # inputs from the left edge to the feedback array's west end
-    foreach {name channel x to} {inp 10.0 126.0 43.445 inn 75.0 127.0 41.555} {
+    # inputs from the left edge to the feedback array's west edge, above the
+    # summing nodes
+    foreach {name channel to} {inp 10.0 41.555 inn 75.0 43.445} {
+        set x 126.0
         hwire metal2 0 [expr {$x + 0.3}] $channel 0.6
         pin $name metal2 0 [expr {$channel - 0.6}] 1.2 [expr {$channel + 0.6}]
         via metal2 metal3 $x $channel
         vwire metal3 $x $channel $to 0.6
-        via metal2 metal3 $x $to
-        hwire metal2 [expr {$x - 0.3}] 128.0 $to 0.6
+        hwire metal3 [expr {$x - 0.3}] 128.5 $to 0.5
     }
+
+    # gain1 straight down from the switch drivers, east of sp's drop
+    vwire metal3 131.62 21.0 0 0.4
+    pin gain1 metal3 131.12 0 132.12 1.0
 
     # shields
     foreach y {6.9 78.1} {
-        hwire metal2 0.8 183.0 $y 0.8
+        hwire metal2 0.8 128.3 $y 0.8
     }
-    foreach x {3.5 183.0} {
+    foreach x {3.5 128.0} {
         via metal1 metal2 $x 6.9
         vwire metal1 $x 1.0 6.9 0.5
     }
@@ -1256,8 +1392,8 @@ proc draw_fda_core {} {
     # Outputs: outp and outn leave the feedback array's east end, run to
     # their pins beside aop and aon, and up to the detector, whose inn pin
     # sits higher than inp's so that both routes have the same length.
-    hwire metal2 185.5 189.4 33.995 1.0
-    via metal2 metal3 189.0 33.995
+    hwire metal2 173.9 189.4 28.325 1.0
+    via metal2 metal3 189.0 28.325
     vwire metal3 189.0 22.755 85.87 0.8
     hwire metal2 188.6 191.0 22.755 1.2
     via metal2 metal3 189.0 22.755
@@ -1265,9 +1401,9 @@ proc draw_fda_core {} {
     hwire metal2 169.13 189.4 85.87 1.0
     via metal2 metal3 189.0 85.87
 
-    hwire metal2 185.5 187.4 51.005 1.0
-    via metal2 metal3 187.0 51.005
-    vwire metal3 187.0 51.005 111.3 0.8
+    hwire metal2 173.9 187.4 56.675 1.0
+    via metal2 metal3 187.0 56.675
+    vwire metal3 187.0 56.675 111.3 0.8
     hwire metal2 186.6 191.0 62.245 1.2
     via metal2 metal3 187.0 62.245
     pin outn metal2 189.8 61.645 191.0 62.845
@@ -1305,9 +1441,10 @@ proc draw_fda_core {} {
     vwire metal3 102.5 88.22 0 0.4
     pin pdb metal3 102.0 0 103.0 1.0
 
-    # stage 2 bias pins down the gap beside the feedback array: vbp, pd, pdb
+    # Stage 2 bias pins down the gap beside the feedback array: vbp, pd, pdb.
+    # vbp runs on up to the upper bypass capacitors.
     hwire metal3 122.4 123.2 40.1 0.6
-    vwire metal3 123.0 40.1 0 0.4
+    vwire metal3 123.0 70.0 0 0.4
     foreach {y x} {42.5 124.0 38.1 125.0} {
         hwire metal2 122.4 [expr {$x + 0.3}] $y 0.5
         via metal2 metal3 $x $y
@@ -1316,31 +1453,28 @@ proc draw_fda_core {} {
 
     # vbp bypass: four rows of PMOS capacitors, two under the feedback array
     # and their mirror images above it, so that aop and aon, sp and sn see the
-    # same. Each pair lies in one well, either side of its output line and
-    # clear of it, with a tap row under that line. Gates are joined on the
-    # left, the lower pair out to vbp's line beside stage 2 and the upper pair
-    # up a metal3 line at the right; sources, drains and taps go to the vdd
-    # strap.
-    rect nwell 127.9 8.7 166.0 30.2
-    rect nwell 127.9 54.8 166.0 76.3
+    # same. Each pair lies in one well with a tap row between its rows. Gates
+    # are joined on the left and out to vbp's line beside stage 2, sources,
+    # drains and taps go right to the vdd strap.
     set index 1
-    foreach y {9.4 21.6 55.4 67.6} {
-        set mid [pmos_cap XCBP$index 128.5 $y 7 16 2 127.7 165.25 128.695 168.63]
-        via metal2 metal4 168.33 $mid
-        incr index
+    foreach {low tap high} {2.2 10.7 11.2 65.8 74.3 74.8} {
+        rect nwell 133.7 $low 167.4 [expr {$high + 8.0}]
+        foreach y [list $low $high] {
+            set mid [pmos_cap XCBP$index 133.9 $y 7 16 2 133.2 166.8 134.095 168.63]
+            via metal2 metal4 168.33 $mid
+            incr index
+        }
+        rect nsubdiff 134.3 [expr {$tap - 0.3}] 166.6 [expr {$tap + 0.3}]
+        rect nsubdiffcont 134.42 [expr {$tap - 0.18}] 166.48 [expr {$tap + 0.18}]
+        rect locali 134.3 [expr {$tap - 0.3}] 166.6 [expr {$tap + 0.3}]
+        rect viali 134.5 [expr {$tap - 0.1}] 166.4 [expr {$tap + 0.1}]
+        rect metal1 134.3 [expr {$tap - 0.3}] 168.58 [expr {$tap + 0.3}]
+        via metal1 metal4 168.33 $tap
+        vwire metal1 133.4 [expr {$low + 0.065}] [expr {$high + 7.935}] 0.4
+        set link [expr {$low < 42.5 ? 15.0 : 70.0}]
+        hwire metal1 122.7 133.6 $link 0.4
+        via metal1 metal3 123.0 $link
     }
-    foreach y {19.0 66.0} {
-        erramp_tap nsub 128.5 [expr {$y - 0.4}] 165.5 [expr {$y + 0.4}]
-        rect metal1 128.5 [expr {$y - 0.4}] 168.63 [expr {$y + 0.4}]
-        via metal1 metal4 168.33 $y
-    }
-    rect metal1 127.7 9.465 128.1 29.535
-    rect metal1 127.7 55.465 128.1 75.535
-    via metal1 metal3 165.0 17.22
-    via metal1 metal3 165.0 67.78
-    vwire metal3 165.0 17.22 67.78 0.4
-    hwire metal1 122.7 128.1 15.0 0.4
-    via metal1 metal3 123.0 15.0
 
     # stage 1 bias pads straight down to the bottom edge
     foreach {name x} {pd 9.615 vbn 12.34 vbp 28.7 vcp 38.85} {
@@ -1361,8 +1495,9 @@ proc draw_fda_core {} {
 
     # vss: a metal4 strap up the left edge, the bottom rail, stage 1's tap
     # column and the error amplifier's rail to the strap, stage 2's centre
-    # rail down to the bottom rail, the feedback array's rail into stage 2's,
-    # and the detector's ring down to the top shield
+    # rail down to the bottom rail, the feedback array's rails down to the
+    # bottom rail and up to the detector's, and the detector's ring down to
+    # the top shield
     pin vss metal4 0.3 0 2.3 136.0
     rect metal1 0 0 191.0 2.0
     via metal1 metal4 1.3 1.0
@@ -1374,9 +1509,8 @@ proc draw_fda_core {} {
     via metal2 metal4 1.3 135.0
     hwire metal1 59.5 62.8 42.5 2.0
     vwire metal1 59.75 42.5 1.0 0.5
-    hwire metal1 122.4 127.35 42.5 1.0
-    vwire metal1 127.1 42.5 54.165 0.5
-    hwire metal1 126.85 128.0 54.165 1.0
+    vwire metal1 170.0 1.0 21.385 0.5
+    vwire metal1 170.0 63.615 84.3 0.5
     via metal1 metal2 108.0 78.1
     vwire metal1 108.0 78.1 84.3 0.5
 
@@ -1513,7 +1647,7 @@ proc draw_kasadcdriver {} {
     # pins and outlines of the two cells
     set core [outline_of fda_core]
     set bias [outline_of bias_pd]
-    foreach name {inp inn aop aon outp outn vocm vbn vcn vbp vcp pd pdb vdd vss} {
+    foreach name {inp inn aop aon outp outn vocm gain1 vbn vcn vbp vcp pd pdb vdd vss} {
         set core_pin($name) [port_of fda_core $name]
     }
     foreach name {ibias pd vbn vcn vbp vcp pdo pdbo vdd vss} {
@@ -1719,6 +1853,13 @@ proc draw_kasadcdriver {} {
         rect $layer [expr {$x1 + $bx}] $via_y [expr {$x2 + $bx}] [expr {$y1 + $by + 0.5}]
         bottom_pin $name $x $via_y
     }
+
+    # gain1 straight down from the core, right of the bias block
+    lassign $core_pin(gain1) x1 y1 x2 y2 layer
+    set x [expr {($x1 + $x2) / 2.0 + $dx}]
+    to_metal3 $layer $x [expr {$y1 + $dy + 0.35}]
+    vwire metal3 $x $via_y [expr {$y1 + $dy + 0.35}] 0.4
+    bottom_pin gain1 $x $via_y
 
     # Supply ports on the left sides of the two rings. The LEF's supply pins
     # are the whole ring, from the abstract.
