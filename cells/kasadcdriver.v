@@ -9,6 +9,7 @@ module kasadcdriver (
     input  wire vocm,
     input  wire ibias,
     input  wire pd,
+    input  wire gain1,
     inout  wire vdd,
     inout  wire vss
 );

@@ -119,14 +119,14 @@ set master [$instance getMaster]
 
 # every port of the Verilog view a pin of the LEF, the supplies with their USE
 set supplies {vdd POWER vss GROUND}
-set signals {inp inn outp outn vocm ibias pd}
+set signals {inp inn outp outn vocm ibias pd gain1}
 foreach name [concat $signals [dict keys $supplies]] {
     if {[$master findMTerm $name] eq "NULL"} {
         fail "the LEF has no pin $name"
     }
 }
-if {[llength [$master getMTerms]] != 9} {
-    fail "the LEF has [llength [$master getMTerms]] pins, the Verilog view 9"
+if {[llength [$master getMTerms]] != 10} {
+    fail "the LEF has [llength [$master getMTerms]] pins, the Verilog view 10"
 }
 dict for {name use} $supplies {
     set type [[$master findMTerm $name] getSigType]
@@ -334,7 +334,7 @@ dict for {pin net_name} {vdd vccd1 vss vssd1} {
         lappend open $pin
     }
 }
-report open [expr {[llength $open] == 0}] [string trim "[llength $open] of 9 macro pins unconnected [join $open]"]
+report open [expr {[llength $open] == 0}] [string trim "[llength $open] of 10 macro pins unconnected [join $open]"]
 
 check {write_def $out/kasadcdriver_wrapper.def}
 

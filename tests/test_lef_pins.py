@@ -106,7 +106,8 @@ def test_built_lef_pins():
     assert kinds == {
         "inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"), "outp": ("OUTPUT", "SIGNAL"),
         "outn": ("OUTPUT", "SIGNAL"), "vocm": ("INPUT", "SIGNAL"), "ibias": ("INPUT", "SIGNAL"),
-        "pd": ("INPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
+        "pd": ("INPUT", "SIGNAL"), "gain1": ("INPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"),
+        "vss": ("INOUT", "GROUND")}
     layers = {layer for layer, *_ in obstructions}
     assert len(obstructions) == len(layers), "one obstruction per layer"
     for name, _, use, shapes in pins:

@@ -8,6 +8,7 @@ module kasadcdriver_wrapper (
     input  wire adc_vocm,
     input  wire adc_ibias,
     input  wire adc_pd,
+    input  wire adc_gain1,
     inout  wire vccd1,
     inout  wire vssd1
 );
@@ -19,6 +20,7 @@ module kasadcdriver_wrapper (
         .vocm(adc_vocm),
         .ibias(adc_ibias),
         .pd(adc_pd),
+        .gain1(adc_gain1),
         .vdd(vccd1),
         .vss(vssd1)
     );
