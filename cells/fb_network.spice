@@ -33,7 +33,7 @@ XRN10 rn9 outp vss sky130_fd_pr__res_high_po_1p41 l=21.15
 * gain switches
 * The switches carry only the input gates' charge, so their resistance adds no gain error, just
 * a pole with the gate capacitance. lvt on both halves: at ss, -40 C and 1.71 V each has only
-* 0.81 V of drive at 0.9 V with body effect, and 8 um keeps the gate about 1.3 kOhm.
+* 0.81 V of drive at 0.9 V with body effect, and 8 um keeps the switch near 1.4 kOhm there.
 XS4NP tp4 g1b sp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS4PP tp4 g1 sp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS1NP tp1 g1 sp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
