@@ -35,7 +35,8 @@ cloadn outn 0 2p
 * the error amplifier's transistors, so the sweep uses 10 mV steps to keep a run near
 * 10 s, and the measurement refuses a sweep with a dropped point.
 * Newton gives up after 10 iterations at each point, not the default 50, and goes straight to
-* the gmin stepping that every point needs anyway: the same table to 1e-11 V in 40 % less time.
+* the gmin stepping that every point needs anyway: the same table to 1e-10 V in about a third
+* less time.
 .option itl2=10
 
 .control
