@@ -297,9 +297,9 @@ proc draw_fb_network {} {
 
     # Switch drivers under the p switches. gain1 comes up from the bottom edge,
     # so it meets none of the taps or the summing node.
-    lassign [bias_inverter XIN1 XIP1 1 3.5 2.675 6.075] output1 input1
-    lassign [bias_inverter XIN2 XIP2 1 7.9 2.675 6.075] output2 input2
-    rect nwell 1.06 5.02 9.3 7.13
+    lassign [bias_inverter XIN1 XIP1 1 3.5 2.675 6.075 0.25] output1 input1
+    lassign [bias_inverter XIN2 XIP2 1 7.9 2.675 6.075 0.25] output2 input2
+    rect nwell 1.06 4.97 9.3 7.18
     via metal1 metal3 $input1 3.55
     rect metal3 [expr {$input1 - 0.2}] 0 [expr {$input1 + 0.2}] 3.55
     pin gain1 metal3 [expr {$input1 - 0.2}] 0 [expr {$input1 + 0.2}] 1.0
@@ -1081,7 +1081,7 @@ proc bias_nmos_left {width x y track} {
 # A PMOS is turned the other way, upper stripe to the vdd rail. Sideways puts
 # its gate on the right, over an NMOS's gate. Returns the x of the lower
 # stripe's column and of the gate.
-proc bias_pmos {name width x y sideways} {
+proc bias_pmos {name width x y sideways {length 0.15}} {
     set turns {{clockwise 270}}
     set side -1
     if {$sideways} {
@@ -1089,7 +1089,7 @@ proc bias_pmos {name width x y sideways} {
         set side 1
     }
     bias_device $name sky130_fd_pr__pfet_01v8 $x $y $turns \
-        w $width l 0.15 nf 1 guard 1 topc 1 botc 0 viagr 100
+        w $width l $length nf 1 guard 1 topc 1 botc 0 viagr 100
     set half [expr {$width / 2.0}]
     set x1 [expr {$x - $side * ($half + 0.18)}]
     set x2 [expr {$x + $side * ($half - 0.18)}]
@@ -1098,10 +1098,10 @@ proc bias_pmos {name width x y sideways} {
 }
 
 # pd inverter: NMOS under its PMOS, input and output on straight metal1 columns
-proc bias_inverter {nmos pmos width x nmos_y pmos_y} {
+proc bias_inverter {nmos pmos width x nmos_y pmos_y {pmos_length 0.15}} {
     set gate [lindex [bias_nmos $nmos $width $x $nmos_y] 1]
     bias_nmos_source $width $x $nmos_y
-    bias_pmos $pmos [expr {2 * $width}] [expr {$gate - $width - 0.14}] $pmos_y 1
+    bias_pmos $pmos [expr {2 * $width}] [expr {$gate - $width - 0.14}] $pmos_y 1 $pmos_length
     set output [expr {$x - $width / 2.0 - 0.04}]
     rect metal1 [expr {$output - 0.115}] [expr {$nmos_y + 0.105}] [expr {$output + 0.115}] [expr {$pmos_y - 0.105}]
     rect metal1 [expr {$gate - 0.115}] [expr {$nmos_y - 0.145}] [expr {$gate + 0.115}] [expr {$pmos_y + 0.145}]
