@@ -315,3 +315,15 @@ crossover. The fit now stops at 50 MHz, about four times the gain-4 crossover, w
 that sets the closed-loop bandwidth: 0.35 to 3.17 % over the four corners (`sim model
 tt,ss_cold,ss_hot,ff_hot --schematic` at 9f47009). The model's own rebuild as a two-stage
 macromodel is separate work.
+
+## Power-down current of 124 nA from the switch drivers
+
+The first CI run with the gain setting (1056869) read 124.4 nA of power-down current at ff_hot
+and 85 C against 44.9 nA before, within the limit of 200 nA but with most of its room gone. An
+operating point of the supply deck with pd high, at ff_hot and 85 C on the schematic, gave the
+current of each device in `fb_network` (deck not committed): the driver inverters' PMOS, off
+with 1.89 V across at l = 0.15, carried 79.6 nA, and the switches under 10 pA. A single
+pfet_01v8 of w = 2 leaks 80 nA at l = 0.15 there and 4.4 pA at l = 0.25 (a three-device deck
+that is not committed). Both PMOS are now l = 0.25, and `supply` reads 44.87 nA at ff_hot and
+85 C on the extracted core (`sim supply ff_hot,tt` at the commit that made the change), while
+`mode_change` still settles in 80.6 ns at ss_cold.
