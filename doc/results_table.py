@@ -25,7 +25,12 @@ OTHERS = [
     ("dm_loop", "loop_1k_db", "differential loop gain at 1 kHz", "dB"),
     ("dm_loop", "ugf_mhz", "differential loop crossover", "MHz"),
     ("cm_loop", "ugf_mhz", "common-mode loop crossover", "MHz"),
+    ("dm_loop_gain1", "loop_1k_db", "differential loop gain at 1 kHz, gain 1", "dB"),
+    ("dm_loop_gain1", "ugf_mhz", "differential loop crossover, gain 1", "MHz"),
+    ("cm_loop_gain1", "ugf_mhz", "common-mode loop crossover, gain 1", "MHz"),
 ]
+# a bench name with this ending is read from its gain-1 run folders
+GAIN1 = "_gain1"
 
 
 def netlists():
@@ -94,10 +99,23 @@ def main():
             values.setdefault(record["row"], []).append(record)
 
     print(f"Simulated netlists: {netlists()}; the model's rows from the model fitted to them.")
+    rows = rows_of_configs()
+    at_gain1 = [row for row in rows if row.get("at", {}).get("gain1") == 1]
+    for title, chosen in [("At gain 4 (gain1 low), and rows that set gain1 themselves:",
+                           [row for row in rows if row not in at_gain1]),
+                          ("At gain 1 (gain1 high):", at_gain1)]:
+        print()
+        print(title)
+        print()
+        print_rows(chosen, table, values, spec)
     print()
+    others(spec)
+
+
+def print_rows(rows, table, values, spec):
     print("| row | what | limit | typical (tt) | worst | at | unit |")
     print("|---|---|---|---|---|---|---|")
-    for row in rows_of_configs():
+    for row in rows:
         name = row["name"]
         stretched = row["about"] + (", stretch" if row.get("stretch") and "stretch" not in row["about"] else "")
         summary = table.get(row["about"]) or table.get(stretched)
@@ -106,15 +124,17 @@ def main():
         about = row["about"].replace("|", "\\|")
         print(f"| {name} | {about} | {summary['Limit']} | {typical(values[name])} "
               f"| {summary['Worst']} | {summary['Where']} | {summary['Unit']} |")
-    print()
-    others(spec)
 
 
 def printed(spec, bench, name):
     """A figure printed by a bench at each locked corner, from its run log."""
     found = {}
+    suffix = ""
+    if bench.endswith(GAIN1):
+        bench = bench[:-len(GAIN1)]
+        suffix = "_gain1_1"
     for corner in CORNERS:
-        folder = spec / bench / corner
+        folder = spec / bench / (corner + suffix)
         logs = [folder / "command.log", folder / "run.log"]
         log = next((path for path in logs if path.is_file()), None)
         if log is None:
@@ -133,7 +153,7 @@ def others(spec):
     for bench, name, about, unit in OTHERS:
         found = printed(spec, bench, name)
         least, greatest = min(found.values()), max(found.values())
-        print(f"| {about} | {found['tt']:.4g} | {least:.4g} | {greatest:.4g} | {unit} | {bench} |")
+        print(f"| {about} | {found['tt']:.4g} | {least:.4g} | {greatest:.4g} | {unit} | {bench.removesuffix(GAIN1)} |")
 
 
 if __name__ == "__main__":
