@@ -101,7 +101,7 @@ def main():
     print(f"Simulated netlists: {netlists()}; the model's rows from the model fitted to them.")
     rows = rows_of_configs()
     at_gain1 = [row for row in rows if row.get("at", {}).get("gain1") == 1]
-    for title, chosen in [("At gain 4 (gain1 low), and rows that set gain1 themselves:",
+    for title, chosen in [("At gain 4 (gain1 low), and the mode change, which drives gain1 itself:",
                            [row for row in rows if row not in at_gain1]),
                           ("At gain 1 (gain1 high):", at_gain1)]:
         print()

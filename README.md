@@ -1,8 +1,8 @@
 # kasadcdriver
 
 kasadcdriver is a fully differential ADC driver for the SKY130 microcontroller, delivered as a
-hard macro. It amplifies a differential input by 4 with res_high_po feedback, drives 2.0 Vpp
-differential into 2 pF per side, and holds its output common mode at the 0.9 V reference on
+hard macro. It amplifies a differential input by 4 with res_high_po feedback, or by 1 with the
+`gain1` pin high, drives 2.0 Vpp differential into 2 pF per side, and holds its output common mode at the 0.9 V reference on
 `vocm`. The common mode is sensed by two matched res_high_po resistors with cap_mim_m3_1
 capacitors across them, so the detector costs no headroom and its reading does not move with
 the differential swing. A power-down pin turns every branch off, the incoming bias current
@@ -11,20 +11,34 @@ included. It runs from 1.71 V to 1.89 V and from -40 C to 85 C.
 ## Block diagram
 
 ```
-              fb_network            fc_stage1             cs_stage2
- inp ──Rin──┬── sp ──────────────► NMOS-input ──o1p──► NMOS CS, Cc + Rz ──aop ─ outp ──┬── 2 pF
- inn ──Rin──┼── sn ──────────────► folded      ──o1n──► NMOS CS, Cc + Rz ──aon ─ outn ──┼── 2 pF
-            └── Rf from outn, outp  cascode                                             │
-                                     ▲ cmc                                              │
-                    vocm ──► cm_erramp (5T, lag network) ◄── sense ── cm_detector (R ∥ C)┘
+              fb_network               fc_stage1             cs_stage2
+ inp ──10k─tp4─15k─tp1─25k── outn
+          └─S4─┴─S1─ sp ────────────► NMOS-input ──o1p──► NMOS CS, Cc + Rz ──aop ─ outp ──┬── 2 pF
+ inn ──10k─tn4─15k─tn1─25k── outp                                                         │
+          └─S4─┴─S1─ sn ────────────► folded      ──o1n──► NMOS CS, Cc + Rz ──aon ─ outn ──┼── 2 pF
+ gain1 ──► two inverters ──► g1, g1b   cascode                                             │
+                                        ▲ cmc                                              │
+                       vocm ──► cm_erramp (5T, lag network) ◄── sense ── cm_detector (R ∥ C)┘
 
  ibias ──► bias_pd ──► vbn vcn vbp vcp to every block        pd ──► bias_pd ──► pdo, pdbo
 ```
 
-The input drives the summing nodes through Rin = 10 kOhm, and Rf = 40 kOhm feeds each output
-back to the opposite summing node, so vod = outp - outn = 4 (inp - inn). The first stage is a
+Each side's feedback is one res_high_po string of ten 5 kOhm units, 50 kOhm from its input to
+the opposite output. With gain1 low the amplifier input takes the tap 10 kOhm from the input
+(tp4, tn4), so Rin = 10 kOhm and Rf = 40 kOhm and vod = outp - outn = 4 (inp - inn). With gain1
+high it takes the tap halfway along (tp1, tn1), 25 kOhm and 25 kOhm, so vod = inp - inn. The
+switches S4 and S1 are lvt transmission gates in series with the input gates, so they carry no
+signal current and add no gain error, and the load on the inputs and outputs is the same in
+both modes. Two inverters make their drives from gain1, so the macro holds no logic. The first stage is a
 folded cascode with an nfet_01v8_lvt input pair, and the second is a class-A NMOS
-common-source pair with PMOS loads and Miller compensation. The error amplifier drives a
+common-source pair with PMOS loads and Miller compensation. The nulling resistor in series with
+each Miller capacitor is larger than 1/gm of the output driver, so its zero lies in the left
+half plane near the gain-1 crossover and adds phase there, and the same compensation serves
+both gains. The first stage's top sources carry 65 uA per side: a fixed share of 32 uA, above
+the input pair's 30 uA, and a share of 33 uA that the error amplifier controls. The sinks draw
+35 uA, more than the fixed share, so that the outputs cannot stay at vss while the input pair
+is off (both outputs at vss put the gain-1 tap at 0.45 V), and the fixed share alone keeps the
+fold alive after power-down, while the error amplifier brings cmc down from vdd. The error amplifier drives a
 degenerated share of the first stage's PMOS top sources. A series resistor (10 kOhm) and
 capacitor (four MIM plates with PMOS capacitors under them) from cmc to vdd flatten its gain
 above a zero near 1.7 MHz, so the common-mode loop crosses on the Miller integrator alone, near
@@ -41,6 +55,7 @@ currents with the output common mode.
 | vocm | input | bottom, metal2 | output common-mode reference, 0.9 V |
 | ibias | input | bottom, metal2 | 10 uA bias current into the macro |
 | pd | input | bottom, metal2 | power-down, high active, 1.8 V CMOS |
+| gain1 | input | bottom, metal2 | gain select, high for gain 1, low for gain 4, 1.8 V CMOS |
 | vdd | power | outer ring, metal4 sides and metal5 top and bottom | 1.71 V to 1.89 V |
 | vss | ground | inner ring, metal4 sides and metal5 top and bottom | |
 
@@ -50,57 +65,80 @@ are the whole ring, so a chip's power grid lands on it anywhere along its four s
 
 ## Results
 
-The table comes from the CI run (`bash .ci/run` in a fresh clone, empty HOME, Debian's Python
-3.13 first on PATH) of commit de6525d on 2026-12-25, printed from its output folder by
-`doc/results_table.py`. Every transistor
-figure comes from the extracted layouts of `fda_core` and `bias_pd` (Magic, capacitance only),
-with nothing simulated from a schematic, and the loop benches carry what the top cell adds to
-the core's nodes (`benches/cover.spice`). The model's rows come from the Verilog-A model fitted
-to that netlist at each corner. Every bench of `signoff/kasadcdriver.toml` ran at the four
-locked corners (tt, ss_cold, ss_hot, ff_hot), with 20 fixed-seed mismatch samples where the
-rows ask for them. The run took 10 min 36 s on 8 cores from start to end, installs included:
-`make` took 59 s (the Python environment, the views, the model, and func, dc and step at tt)
-and `make test` 574 s. Of that, `signoff run signoff/kasadcdriver.toml` took its rows 371 s
-(the 85 `dc` runs with the mismatch samples most of all, then the model bench's fits and
-transients at every corner) and its two planted faults 112 s; the macro's configuration took
-about 70 s, and the measurement tests, the views built again, the antenna check and the two
-blocks' configurations the rest. `doc/datasheet.md` carries the
-same table, with the figures the benches print beside their rows.
+The tables come from the CI run (`bash .ci/run` in a fresh clone, empty HOME, Debian's Python
+3.13 first on PATH) of commit 5a7c8ea on 2026-12-26, printed from its output folder by
+`doc/results_table.py`. Every transistor figure comes from the extracted layouts of `fda_core`
+and `bias_pd` (Magic, capacitance only), with nothing simulated from a schematic, and the loop
+benches carry what the top cell adds to the core's nodes (`benches/cover.spice`). The model's
+rows come from the Verilog-A model fitted to that netlist at each corner. Every bench of
+`signoff/kasadcdriver.toml` ran at the four locked corners (tt, ss_cold, ss_hot, ff_hot), with
+20 fixed-seed mismatch samples where the rows ask for them, and the benches that take gain1 ran
+at both gains where a row asks. The run took 14 min 3 s on 8 cores from start to end, installs
+included: `make` took 60 s (the Python environment, the views, the model, and func, dc and step
+at tt) and `make test` 781 s. Of that, `signoff run signoff/kasadcdriver.toml` took its rows
+582 s (the 169 `dc` runs with the mismatch samples at both gains most of all, then the model
+bench's fits and transients at every corner) and its three planted faults 109 s; the macro's
+configuration took about 70 s, and the measurement tests, the views built again, the antenna
+check and the two blocks' configurations the rest. `doc/datasheet.md` carries the same tables,
+with the figures the benches print beside their rows.
+
+Every locked row holds at gain 4. The rows at gain 1 are the project's own, each with the limit
+of its gain-4 row, and `mode_change` times the switch between the two.
+
+At gain 4 (gain1 low), and the mode change, which drives gain1 itself:
 
 | row | what | limit | typical (tt) | worst | at | unit |
 |---|---|---|---|---|---|---|
-| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009252 | 0.0092523 | tt | % |
-| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.009252 | 0.012786 | ff_hot | % |
-| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.003827 | 0.005379 | ff_hot | mV |
-| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 1.75 (median of 20 samples) | 6.6907 | ss_cold sample 13 | mV |
-| gain_error | Closed-loop gain error against 4 at the macro pins, untrimmed | no limit | 0.01821 | 0.018212 | tt | % |
-| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 74.47 | 90.672 | ss_hot | ns |
-| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.677 | 0.83265 | ss_cold | us |
-| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 0.8659 | 1.762 | ss_cold | mV |
-| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.756 (temp=85) | 44.939 | ff_hot temp=85 | nA |
-| supply_current | Supply current, bias branch included | at most 600 | 457.2 | 457.2 | tt | uA |
-| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 76.72 | 76.394 | ff_hot | deg |
-| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 71.24 | 67.375 | ff_hot | deg |
-| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.218 | -0.2285 | ff_hot | dB |
-| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.2593 (median of 20 samples) | 2.29 | tt sample 7 | mV |
-| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 909.3 to 916 (3sigma of 20 samples) | 909.28 | tt, 3sigma of 20 samples | kOhm |
-| thd | THD at 10 kHz, 2.0 Vpp differential output (model) | at most -70 | -112.8 | -109.86 | ff_hot | dB |
-| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 0.2335 | 0.26833 | ss_hot | % |
-| noise | Integrated output noise, 1 kHz to 1 MHz, from .noise | at most 220 | 132.4 | 150.45 | ss_hot | uV |
-| thd_stretch | THD at 10 kHz, 2.0 Vpp differential output (model), stretch | at most -76 | -112.8 | -109.86 | ff_hot | dB |
-| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.0071752 | ff_hot vdd=1.71 | mV |
+| function_tt | Function at typical: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.01019 | 0.010193 | tt | % |
+| function | Function at every corner: settled \|vod - 4 vid\| over 2 V full scale | at most 1 | 0.01019 | 0.014893 | ff_hot | % |
+| linearity | DC transfer over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.004227 | 0.0062686 | ff_hot | mV |
+| cm_error | Worst \|output common mode - 0.9 V\| over the DC sweep, corners and mismatch | at most 20 | 4.24 (median of 20 samples) | 8.1902 | ss_cold sample 15 | mV |
+| gain_error | Closed-loop gain error against 4 at the macro pins, untrimmed | no limit | 0.02006 | 0.020061 | tt | % |
+| step_settle | 1 V differential output step settles within 1 mV | at most 500 | 85.99 | 106.61 | ss_hot | ns |
+| wake_settle | From power-down release, 0.25 V differential input: output within 1 mV of final | at most 2 | 0.7022 | 0.85831 | ss_cold | us |
+| startup | \|Output common mode - 0.9 V\| after a supply ramp from 0 V with pd low | at most 20 | 2.021 | 2.5886 | ss_cold | mV |
+| pd_current | Power-down supply current at 85 C, bias branch included | at most 200 | 6.735 (temp=85) | 44.874 | ff_hot temp=85 | nA |
+| supply_current | Supply current, bias branch included | at most 600 | 489.1 | 489.11 | tt | uA |
+| pm_dm | Differential loop phase margin, common-mode loop closed | at least 55 | 84.67 | 82.467 | ff_hot | deg |
+| pm_cm | Common-mode loop phase margin, differential loop closed | at least 55 | 85.96 | 78.959 | ff_hot | deg |
+| det_shelf | Detector common-mode transfer shelf, in place, error-amplifier input and wiring as load | at least -0.5 | -0.2181 | -0.22851 | ff_hot | dB |
+| det_mismatch | Worst \|detector sensing error\| at +-1.0 V differential output, resistor mismatch | at most 3 | 0.3867 (median of 20 samples) | 1.4609 | tt sample 15 | mV |
+| det_load | Detector differential load on the outputs, R1 + R2, under mismatch | no limit | 909.9 to 915.3 (3sigma of 20 samples) | 909.86 | tt, 3sigma of 20 samples | kOhm |
+| thd | THD at 10 kHz, 2.0 Vpp differential output (model) | at most -70 | -111.9 | -108.52 | ff_hot | dB |
+| model_bw | Model against transistors: closed-loop -3 dB bandwidth error | at most 10 | 1.915 | 3.8339 | ss_hot | % |
+| noise | Integrated output noise, 1 kHz to 1 MHz, from .noise | at most 220 | 148.4 | 168.19 | ss_hot | uV |
+| thd_stretch | THD at 10 kHz, 2.0 Vpp differential output (model), stretch | at most -76 | -111.9 | -108.52 | ff_hot | dB |
+| linearity_ff_hot_low_supply | DC transfer over +-1.0 V differential output at ff, 85 C, 1.71 V, resistors and capacitors low | at most 2 | not run at tt | 0.008382 | ff_hot vdd=1.71 | mV |
+| mode_change | After gain1 toggles either way under a DC input, output within 1 mV of final | at most 500 | 79.09 | 99.207 | ss_hot | ns |
 
-The last row is the project's own. It holds the crossing of fast, hot and low supply with low
-resistors, where the PMOS loads have their least headroom. All four configurations ended in
-SIGNOFF PASS, and `signoff/pending` holds only the antenna row, whose check `make antenna`
-runs in CI and passed. On the whole drawn macro (`signoff/kasadcdriver_top.toml`) DRC is
-clean, LVS matches 107 devices and 9 ports, the LEF passes signoff's check, a 1 V differential
-step settles in 71.5 to 73.3 ns at tt, ss_cold and ff_hot (`step_settle_macro`, against 500
-ns), and the detector shelf reads -0.2139 to -0.2287 dB (`det_shelf_macro`, against -0.5 dB).
-`fda_core` alone matches 87 devices and 15 ports and keeps 76.5 to 77.4 deg of differential
-phase margin at tt, ss_cold and ff_hot; `bias_pd` alone matches 20 devices and 10 ports and
-draws 44.1 nA at most in power-down at 85 C. All five planted faults were caught.
-`doc/extracted.md` sets every row's schematic and extracted figures side by side.
+At gain 1 (gain1 high):
+
+| row | what | limit | typical (tt) | worst | at | unit |
+|---|---|---|---|---|---|---|
+| function_gain1 | Function at gain 1: settled \|vod - vid\| over 2 V full scale | at most 1 | 0.004955 (gain1=1) | 0.0073402 | ff_hot gain1=1 | % |
+| linearity_gain1 | DC transfer at gain 1 over +-1.0 V differential output, worst \|deviation\| from the best-fit line | at most 2 | 0.001921 (gain1=1) | 0.0029123 | ff_hot gain1=1 | mV |
+| cm_error_gain1 | Worst \|output common mode - 0.9 V\| over the DC sweep at gain 1, corners and mismatch | at most 20 | 4.24 (median of 20 samples) | 8.1957 | ss_cold gain1=1 sample 15 | mV |
+| step_settle_gain1 | 1 V differential output step at gain 1 settles within 1 mV | at most 500 | 40.17 (gain1=1) | 49.355 | ss_hot gain1=1 | ns |
+| wake_settle_gain1 | From power-down release at gain 1, 1.0 V differential input: output within 1 mV of final | at most 2 | 0.6551 (gain1=1) | 0.8132 | ss_cold gain1=1 | us |
+| startup_gain1 | \|Output common mode - 0.9 V\| at gain 1 after a supply ramp from 0 V with pd low, and after both outputs are clamped to vss | at most 20 | 2.021 (gain1=1) | 2.5894 | ss_cold gain1=1 | mV |
+| pm_dm_gain1 | Differential loop phase margin at gain 1, common-mode loop closed | at least 55 | 70.19 (gain1=1) | 67.644 | ff_hot gain1=1 | deg |
+| pm_cm_gain1 | Common-mode loop phase margin at gain 1, differential loop closed | at least 55 | 84.86 (gain1=1) | 77.826 | ff_hot gain1=1 | deg |
+| noise_gain1 | Integrated output noise at gain 1, 1 kHz to 1 MHz, from .noise | at most 220 | 64.5 (gain1=1) | 73.531 | ss_hot gain1=1 | uV |
+
+The linearity_ff_hot_low_supply row is the project's own. It holds the crossing of fast, hot
+and low supply with low resistors, where the PMOS loads have their least headroom. All four
+configurations ended in SIGNOFF PASS, and `signoff/pending` holds only the antenna row, whose
+check `make antenna` runs in CI and passed. On the whole drawn macro
+(`signoff/kasadcdriver_top.toml`) DRC is clean, LVS matches 131 devices and 10 ports, the LEF
+passes signoff's check, a 1 V differential step settles in 81.2 to 87.8 ns at tt, ss_cold and
+ff_hot at gain 4 (`step_settle_macro`, against 500 ns) and in 38.9 to 45.0 ns at gain 1
+(`step_settle_macro_gain1`), and the detector shelf reads -0.2152 to -0.2287 dB
+(`det_shelf_macro`, against -0.5 dB). `fda_core` alone matches 111 devices and 16 ports and
+keeps 82.5 to 87.3 deg of differential phase margin at gain 4 and 67.8 to 72.0 deg at gain 1
+(tt, ss_cold and ff_hot); `bias_pd` alone matches 20 devices and 10 ports and
+draws 44.1 nA at most in power-down at 85 C. All six planted
+faults were caught. `doc/extracted.md` sets the schematic and extracted figures of an earlier
+commit side by side, and `doc/corner_crossings.md` holds both gains at eight more corners.
 
 ## Layout
 
@@ -111,10 +149,11 @@ generators. `make gds` runs it in an empty `build/gds/`, once for each cell it w
 with Magic's `lef write -hide`, and `cells/kasadcdriver.v` is the macro's Verilog view, a module
 with the same pins and nothing inside.
 
-The macro measures 212.2 um x 188.78 um (40,059 um2), of which the block outlines cover 40 %
-and the devices 26 %; the core measures 191 um x 136 um (25,976 um2), of which its blocks cover
-58 % and its devices 39 % (`python3 doc/fill.py build/gds/CELL.gds CELL`, which reads the
-generators' cells and the blocks from the GDS). The aim of 20,000 um2 for the whole macro was
+The macro measures 212.2 um x 188.78 um (40,059 um2), of which the block outlines cover 43 %
+and the devices 27 %; the core measures 191 um x 136 um (25,976 um2), of which its blocks cover
+62 % and its devices 41 % (`python3 doc/fill.py build/gds/CELL.gds CELL` at 5a7c8ea, which reads
+the generators' cells and the blocks from the GDS). The gain setting fitted inside the same
+outline. The aim of 20,000 um2 for the whole macro was
 missed, because the capacitors and the matched arrays set the size; `doc/failures.md` says
 where the area goes.
 
@@ -142,20 +181,26 @@ leave on the layer whose preferred direction leaves their edge (metal3 on the le
 metal2 at the bottom), each centred on a routing track.
 
 **Core.** The signal path runs left to right along the bottom row: stage 1, stage 2 and the
-feedback array, all turned upside down so that the p side lies below the centre line. The
-feedback array sits beside stage 2, so its output ends reach the right edge directly, and outp
-and outn run to their pins and up to the detector as mirror images. The summing nodes sp and sn
+feedback array, with the p side below the centre line. The feedback array sits beside stage 2,
+so its output ends reach the right edge directly, and outp and outn run to their pins and up to
+the detector, 77 um and 73 um of route. The gain switches lie on their side west of the array,
+S1 and S4 of each half mirror images about the centre line, with the PMOS of both halves in one
+well, and their two driver inverters sit under the p-side switches, where gain1 comes up from
+the core's bottom edge without meeting a tap or a summing node. The summing nodes sp and sn
 run in two channels, mirror images of each other, each between a vss shield and stage 2's vdd
 rail. The error amplifier lies above stage 1, so that cmc drops straight into it, and the
 detector beside it, so that sense is one short wire. vbp's bypass capacitors lie in four rows
 beside stage 2, two under the feedback array and their mirror images above it, so that aop and
-aon, sp and sn pass the same wells and taps. In the core's extraction outp and outn carry
-26.55 fF and 26.27 fF to vss, and sp and sn 21.13 fF and 21.86 fF (`make cover` at f6b5408);
-`doc/extracted.md` gives these pairs in the macro too.
+aon, sp and sn pass the same wells and taps. In the core's extraction of the CI run named above, the
+capacitors to vss add up to 27.23 fF on outp and 26.73 fF on outn, and to 16.18 fF on sp and
+17.01 fF on sn; all of sp's capacitance comes to 38.21 fF against 36.99 fF on sn, a gap of 1.22 fF,
+against 0.92 fF in the extraction of c33a003 before the gain switches were drawn; stage 1 gives
+most of it, and the rest comes with pd and pdb, which pass beside sp's new drop. The gain-4 taps tp4 and tn4 carry 8.93 fF each and the gain-1 taps 9.19
+fF each. gain1 crosses aop once at right angles, and extracts 0.27 fF to sp.
 
 | block | matching |
 |---|---|
-| fb_network | Rin and every Rf unit of both sides in one common-centroid array of 1.41 um strips, dummy strips at both ends |
+| fb_network | all twenty 5 kOhm units of both strings in one array of 1.41 um strips, D N P N P N P P N P P N N P N N P N P N P D, each string's centroid on the array's centre line and the n string's wiring the mirror image of the p string's, dummy strips at both ends; the switches of the two halves mirror images |
 | fc_stage1 | input pair as one diffusion, D D AA BBBB AA D D, in a p-tap ring with the tail, the n-well 3 um or more away; the sinks side by side in one diffusion, A B B A |
 | cs_stage2 | halves mirrored; the two Miller MIMs side by side, bottom plates on aop and aon |
 | cm_detector | R1 and R2 as nine 50 um strips each, interleaved D A B B A ... A B D; the two MIMs side by side, top plates on sense facing each other |
@@ -184,18 +229,23 @@ into its rail, so that no finger's source sits behind more li than another's.
 ## Behavioural model
 
 `model/kasadcdriver.va` is a Verilog-A model of the macro at its pins, compiled with OpenVAF by
-`make model`. It holds the input and feedback resistors, the open-loop gain with three poles and
-a zero, the gain's variation over the output swing, the output limit, the common-mode loop, the
-supply current and the power-down state. The command bench `model` (`benches/model.py`) fits
-every parameter at each corner from transistor runs on the extracted blocks, then runs the model
-for the `thd` and `model_bw` rows. It also runs the same 10 kHz sine on the transistors, and in
-the CI run that the results name the two read -112.8 dB (model) and -111.4 dB (transistors) at
-tt. The fitting, THD and bandwidth code is in `measure/` and uses numpy and scipy.
-`doc/datasheet.md` gives the model's equations, where each parameter comes from, and what the
-model leaves out.
+`make model`. It holds the input and feedback resistors of both gains, selected by its `gain1`
+pin, the open-loop gain with three poles and a zero, the gain's variation over the output
+swing, the output limit, the common-mode loop, the supply current and the power-down state. The
+command bench `model` (`benches/model.py`) fits every parameter at each corner from transistor
+runs on the extracted blocks, all at gain 4, then runs the model for the `thd` and `model_bw`
+rows. The gain-1 resistors are the fitted string cut at its midpoint, and no row compares the
+model with the transistors at gain 1. The loop gain is fitted up to 50 MHz, about four times its
+gain-4 crossover, because the nulling resistor's zero and the poles above it need more terms
+than the model has (`doc/failures.md`). The bench also runs the same 10 kHz sine on the
+transistors, and in the CI run that the results name the two read -111.9 dB (model) and
+-110.7 dB (transistors) at tt. The fitting, THD and bandwidth code is in `measure/` and uses
+numpy and scipy. `doc/datasheet.md` gives the model's equations, where each parameter comes
+from, and what the model leaves out.
 
-The macro has no logic, because pd is decoded by two transistor inverters in `bias_pd`, so
-there is no RTL, logic testbench or logic fault.
+The macro has no logic: pd is decoded by two transistor inverters in `bias_pd`, and gain1 by
+two more in `fb_network`, which drive the switches statically. So there is no RTL, logic
+testbench or logic fault.
 
 ## Integration
 
@@ -213,7 +263,7 @@ takes the netlist through the steps a chip's flow would:
    met4 and met5 to the ring. The macro's vdd and vss join the chip's vccd1 and vssd1 by name.
 4. It counts the chip's vias that land on each supply pin, and runs `check_power_grid` on each
    net.
-5. It places die pins for the seven signal nets (met3 and met2), routes them globally and in
+5. It places die pins for the eight signal nets (met3 and met2), routes them globally and in
    detail, and runs the antenna check.
 
 It prints one `check` line per figure and fails on any OpenROAD error, any DRC violation the
@@ -224,13 +274,13 @@ run that the results name it gave:
 
 | check | result |
 |---|---|
-| tracks | 7 of 7 signal pins on the track grid |
+| tracks | 8 of 8 signal pins on the track grid |
 | vdd | 18 vias land on the outer ring, on all four sides |
 | vss | 10 vias land on the inner ring, on its metal5 bands |
 | power grid | `check_power_grid` finds every shape of both nets connected |
 | routing | 0 DRC violations after detailed routing |
 | antennas | 0 antenna violations |
-| open pins | 0 of 9 macro pins unconnected |
+| open pins | 0 of 10 macro pins unconnected |
 
 The chip's met5 straps stop at the macro's metal5 obstruction, 7.6 um in, so they land on the
 vdd ring's metal4 sides but not on the vss ring's, which lie behind the vdd side. vss takes
@@ -249,6 +299,7 @@ is a deliberate test bug.
 | `tests/faults/output_drivers_narrow.patch` | the output drivers at a tenth of their width, in the schematic and the layout script | `signoff/kasadcdriver.toml` | `spec:thd` |
 | `tests/faults/bias_links_crossed.patch` | the vbn and vcn links between `bias_pd` and `fda_core` crossed in the top cell | `signoff/kasadcdriver_top.toml` | `lvs` |
 | `tests/faults/ring_nets_swapped.patch` | the supply ring's two nets swapped where the top cell records them for the LEF | `signoff/kasadcdriver_top.toml` | `lef` |
+| `tests/faults/switch_drives_crossed.patch` | the p side's gain switches given each other's drives, in the schematic and the layout script, so that with gain1 high the p side stays on the gain-4 tap | `signoff/kasadcdriver.toml` | `spec:function_gain1` |
 
 The ring fault passes both of the project's own checks of the LEF: `make integration` powers
 and routes the macro with the swapped pins (the chip's grid lands vccd1 on whichever ring the
@@ -290,9 +341,9 @@ make layout-png   # the layout plot, doc/plots/kasadcdriver_layout.png
 
 | configuration | checks |
 |---|---|
-| `signoff/kasadcdriver.toml` | every row of the specification and the project's own, on the extracted `fda_core` and `bias_pd` |
-| `signoff/kasadcdriver_top.toml` | the whole drawn macro: DRC, LVS, extraction, its LEF, the step settling and the detector shelf at tt, ss_cold and ff_hot, and the crossed-bias-links fault |
-| `signoff/fda_core.toml` | the drawn core: DRC, LVS, extraction and the differential loop's phase margin at tt, ss_cold and ff_hot |
+| `signoff/kasadcdriver.toml` | every row of the specification and the project's own, gain-1 rows included, on the extracted `fda_core` and `bias_pd` |
+| `signoff/kasadcdriver_top.toml` | the whole drawn macro: DRC, LVS, extraction, its LEF, the step settling at both gains and the detector shelf at tt, ss_cold and ff_hot, and the crossed-bias-links and ring faults |
+| `signoff/fda_core.toml` | the drawn core: DRC, LVS, extraction and the differential loop's phase margin at both gains at tt, ss_cold and ff_hot |
 | `signoff/bias_pd.toml` | the drawn bias block: DRC, LVS, extraction and its power-down current at 85 C |
 
 Some checks are left out or taken differently, and each is written down here:
