@@ -29,9 +29,10 @@ the opposite output. With gain1 low the amplifier input takes the tap 10 kOhm fr
 high it takes the tap halfway along (tp1, tn1), 25 kOhm and 25 kOhm, so vod = inp - inn. The
 switches S4 and S1 are lvt transmission gates in series with the input gates, so they carry no
 signal current and add no gain error, and the load on the inputs and outputs is the same in
-both modes. Two inverters make their drives from gain1, so the macro holds no logic. The first stage is a
-folded cascode with an nfet_01v8_lvt input pair, and the second is a class-A NMOS
-common-source pair with PMOS loads and Miller compensation. The nulling resistor in series with
+both modes. Two inverters make their drives from gain1, so the macro holds no logic.
+
+The first stage is a folded cascode with an nfet_01v8_lvt input pair, and the second is a
+class-A NMOS common-source pair with PMOS loads and Miller compensation. The nulling resistor in series with
 each Miller capacitor is larger than 1/gm of the output driver, so its zero lies in the left
 half plane near the gain-1 crossover and adds phase there, and the same compensation serves
 both gains. The first stage's top sources carry 65 uA per side: a fixed share of 32 uA, above

@@ -60,7 +60,7 @@ corner to that same netlist. The tables are printed by `doc/results_table.py` fr
 output folder, and the README carries the same tables. The rows at gain 1 are the project's
 own, each with the limit of its gain-4 row.
 
-At gain 4 (gain1 low), and rows that set gain1 themselves:
+At gain 4 (gain1 low), and the mode change, which drives gain1 itself:
 
 | row | what | limit | typical (tt) | worst | at | unit |
 |---|---|---|---|---|---|---|
