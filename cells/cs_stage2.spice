@@ -13,6 +13,8 @@ XML1 aop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=15 ad=43.5 as=43.5 p
 XML2 aon vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
 
 * Miller capacitors and nulling resistors
+* Rz well above 1/gm of the driver puts the zero in the left half plane near the gain-1
+* crossover, where its phase lead keeps gain 1's margin with the gain-4 capacitors.
 XCC1 zp aop sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC2 zn aon sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRZ1 o1p zp vss sky130_fd_pr__res_high_po_1p41 l=12
