@@ -385,8 +385,8 @@ These runs are kept outside CI, and their results are recorded in `doc/`:
 
 | target | runs | record |
 |---|---|---|
-| `make oneoff` | the one-off runs of the design review | `doc/design_review.rst` |
-| `make crossings` | eight corners beyond the locked four, on the extracted blocks | `doc/corner_crossings.md` |
+| `make oneoff` | the one-off runs of the design review, the gain switches' resistance among them | `doc/design_review.rst` |
+| `make crossings` | eight corners beyond the locked four, at both gains, on the extracted blocks | `doc/corner_crossings.md` |
 | `make mismatch` | 200 mismatch samples of `dc` and `det` at tt and ss_cold | `doc/mismatch.md` |
 | `make schematic` | every bench on the schematic at the locked corners | `doc/extracted.md` |
 | `make plots` | the datasheet's plots from the CI run's output folder | `doc/datasheet.md` |
