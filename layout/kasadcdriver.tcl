@@ -12,6 +12,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# A rectangle whose heights pass through a block's reflection proc, map
+proc mapped_rect {map layer x1 y1 x2 y2} {
+    set ya [$map $y1]
+    set yb [$map $y2]
+    rect $layer $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
+}
+
 # A generated device, centred on (x, y). Each generator draws its device
 # centred on the origin of its own cell, so centring the bounding box does it.
 proc device {name generator x y args} {
@@ -142,9 +149,7 @@ proc fb_y {y} {
 }
 
 proc fb_rect {layer x1 y1 x2 y2} {
-    set ya [fb_y $y1]
-    set yb [fb_y $y2]
-    rect $layer $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
+    mapped_rect fb_y $layer $x1 $y1 $x2 $y2
 }
 
 proc fb_via {from to x y} {
@@ -336,9 +341,7 @@ proc stage1_y {d} {
 }
 
 proc stage1_rect {layer x1 d1 x2 d2} {
-    set ya [stage1_y $d1]
-    set yb [stage1_y $d2]
-    rect $layer $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
+    mapped_rect stage1_y $layer $x1 $d1 $x2 $d2
 }
 
 proc stage1_via {from to x d} {
@@ -600,9 +603,7 @@ proc stage2_y {y} {
 }
 
 proc stage2_rect {layer x1 y1 x2 y2} {
-    set ya [stage2_y $y1]
-    set yb [stage2_y $y2]
-    rect $layer $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
+    mapped_rect stage2_y $layer $x1 $y1 $x2 $y2
 }
 
 proc stage2_via {from to x y} {

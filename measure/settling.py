@@ -62,7 +62,11 @@ def step_settling(time, vod, vid, band=BAND, span=STEP_FINAL_SPAN):
     edges = edge_starts(time, vid)
     if len(edges) != 4:
         raise MeasureError(f"found {len(edges)} input edges, not 4")
-    starts = [edge for edge, _ in edges]
+    return level_settling(time, vod, [edge for edge, _ in edges], band, span)
+
+
+def level_settling(time, vod, starts, band, span):
+    """Settling time from each start, against the mean of the last span before the next start or the end."""
     stops = starts[1:] + [time[-1]]
     if min(stop - start for start, stop in zip(starts, stops)) < 0.99 * STEP_LEVEL:
         raise MeasureError(f"a level is shorter than {STEP_LEVEL * 1e6:g} us")
@@ -78,12 +82,7 @@ def mode_settling(time, vod, mode, band=BAND, span=STEP_FINAL_SPAN):
     edges = edge_starts(time, mode)
     if [sign for _, sign in edges] != [1, -1]:
         raise MeasureError(f"expected a rising then a falling gain1 edge, found signs {[sign for _, sign in edges]}")
-    starts = [edge for edge, _ in edges]
-    stops = starts[1:] + [time[-1]]
-    if min(stop - start for start, stop in zip(starts, stops)) < 0.99 * STEP_LEVEL:
-        raise MeasureError(f"a level is shorter than {STEP_LEVEL * 1e6:g} us")
-    return [settling_time(time, vod, start, stop, final_value(time, vod, stop, span), band, span)
-            for start, stop in zip(starts, stops)]
+    return level_settling(time, vod, [edge for edge, _ in edges], band, span)
 
 
 def worst(times):
