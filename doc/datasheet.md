@@ -260,7 +260,7 @@ the extracted core:
 | vos, k2 to k5, vfit, vlim | closed-loop DC sweep to +-0.6 V input: summing-node voltage against output |
 | kcm, tcz, tcp, tc0, qcm, tc3, vcm0 | closed-loop AC from vocm to the output common mode, 10 Hz to 50 MHz |
 | idd, ipd | supply transient, pd asserted then released |
-| vbias, rbias | ibias pin voltage and small-signal resistance at 10 uA |
+| vbias, rbias | ibias pin at 10 uA: vbias the intercept of the pin's linear law at zero current (the pin voltage at 10 uA less 10 uA times rbias), rbias the pin's small-signal resistance |
 
 The bench then runs the model. It measures the closed-loop -3 dB bandwidth against the
 transistors' own, and the THD of a 10 kHz sine at 1.0 V peak differential, over five whole
