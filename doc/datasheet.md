@@ -178,10 +178,14 @@ Changing gain1 under a steady input moves the output to its new value within 1 m
 ## Connecting the macro
 
 **ibias.** Source 10 uA into the pin from a PMOS mirror on the same vdd. The pin is the gate and
-drain of an NMOS diode behind a series switch and sits near 0.63 V at typical (model bench, same
-CI run, extracted blocks), so the mirror needs that much compliance. In power-down the switch
-opens, the pin draws no current and the mirror's output rises toward vdd. Every bias inside the
-macro scales with this current, so its accuracy sets the supply current and the bandwidth.
+drain of an NMOS diode behind a series switch. With 10 uA in, the pin sits at 0.715 V at typical
+and at 0.887 V at ss_cold, the highest over the four locked corners (the operating point that
+the model bench reads, with an ideal 10 uA source, in the CI run of commit eb065ed:
+`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-26, on the extracted blocks). The
+mirror needs that much compliance: at ss_cold it has 0.82 V of the 1.71 V supply left for its
+own drop. In power-down the switch opens, the pin draws no current and the mirror's output rises
+toward vdd. Every bias inside the macro scales with this current, so its accuracy sets the
+supply current and the bandwidth.
 
 **vocm.** Drive it from a quiet 0.9 V reference. It is the gate of one transistor of the error
 amplifier's input pair and draws no DC current. The output common mode follows vocm with unity
